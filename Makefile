@@ -1,0 +1,29 @@
+NGSPICE ?= ngspice
+PYTHON ?= python3
+
+COSIM_DIR := build/chop_clock
+COSIM_LIB := build/chop_clock.so
+COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
+
+.PHONY: all build test clean
+
+all: build
+
+build: $(COSIM_LIB)
+
+# vlnggen names its library after the first source ending in .v, so with
+# SystemVerilog sources it writes ".so", which is renamed here.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module chop_clock_cosim \
+		$(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1 \
+		|| { tail -n 40 vlnggen.log; exit 1; }
+	test -f $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(COSIM_DIR) $(COSIM_LIB)

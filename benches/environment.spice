@@ -1,0 +1,25 @@
+* bench environment: core rail shunt, sense lines and adc sampling inputs
+
+.subckt shunt_taps rail load inp inn tap_p tap_n vss
+* 1 mohm of metal4, 46 squares wide
+rshunt rail load sky130_fd_pr__res_generic_m4 w=460 l=10
+rtap_p rail tap_p sky130_fd_pr__res_generic_m4 w=10 l=1
+rtap_n load tap_n sky130_fd_pr__res_generic_m4 w=10 l=1
+
+* sense lines, 200 ohm and 0.5 pf each
+rline_p tap_p inp sky130_fd_pr__res_generic_m1 w=0.14 l=224
+rline_n tap_n inn sky130_fd_pr__res_generic_m1 w=0.14 l=224
+xcline_p inp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcline_n inn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+.ends shunt_taps
+
+.subckt adc_input in track track_b vref vdd vss
+* track switch into the 1 pf sampling capacitor
+xtn in track hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp in track_b hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* returned to vref between tracks
+xrn hold track_b vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp hold track vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends adc_input

@@ -1,0 +1,208 @@
+import os
+import sys
+
+import numpy as np
+
+CHOP_PERIOD = 4e-6
+PERIOD_TOLERANCE = 0.05
+RELEASE_DELAY = 40e-6
+MIN_ROWS = 10
+
+TRANSIENT_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track", "idd")
+STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# records
+
+def record_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def read_record(path, columns=TRANSIENT_COLUMNS):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    name = os.path.basename(path)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{name}: cannot read ({error.strerror})")
+
+    if not lines:
+        raise MeasureError(f"{name}: empty file")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{name}: the first column is not time")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{name}: repeated column name")
+    missing = [column for column in columns if column not in header]
+    if missing:
+        raise MeasureError(f"{name}: missing column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            raise MeasureError(f"{name}: blank line {number}")
+        if len(fields) != len(header):
+            raise MeasureError(f"{name}: line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{name}: line {number} does not parse")
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{name}: only {len(rows)} data lines")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        row = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
+        raise MeasureError(f"{name}: non-finite value on line {row + 2}")
+    # a repeated time is accepted, a step back marks a garbled record
+    if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
+        raise MeasureError(f"{name}: time runs backwards")
+
+    return {column: data[:, header.index(column)] for column in columns}
+
+
+# edges
+
+def threshold(values):
+    return 0.5 * float(np.max(values))
+
+
+def crossings(time, values, level, direction):
+    above = values > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(direction)
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def rising_edges(time, values):
+    return crossings(time, values, threshold(values), "rise")
+
+
+def settle_release(time, settle):
+    """Time at which settle falls for good."""
+    level = threshold(settle)
+    falls = crossings(time, settle, level, "fall")
+    if level <= 0 or len(falls) == 0 or settle[-1] > level:
+        raise MeasureError("settle never falls")
+    return float(falls[-1])
+
+
+def chop_periods(time, ph1, release):
+    """Whole periods between consecutive ph1 rising edges after release."""
+    edges = rising_edges(time, ph1)
+    edges = edges[edges > release]
+    return np.column_stack((edges[:-1], edges[1:]))
+
+
+def check_toggling(periods, start, stop, what):
+    """Require ph1 to rise every chopping period from start to stop."""
+    low = CHOP_PERIOD * (1 - PERIOD_TOLERANCE)
+    high = CHOP_PERIOD * (1 + PERIOD_TOLERANCE)
+    inside = periods[(periods[:, 0] >= start - 1e-12) & (periods[:, 1] <= stop + 1e-12)]
+    if len(inside) == 0:
+        raise MeasureError(f"ph1 does not toggle {what}")
+    lengths = inside[:, 1] - inside[:, 0]
+    if np.any(lengths < low) or np.any(lengths > high):
+        worst = lengths[np.argmax(np.abs(lengths - CHOP_PERIOD))]
+        raise MeasureError(f"ph1 period of {worst * 1e6:.3f} us {what}")
+    if inside[0, 0] - start > high or stop - inside[-1, 1] > high:
+        raise MeasureError(f"ph1 stops toggling {what}")
+
+
+# averages
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop], interpolated at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record")
+    inner = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inner], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inner], [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def period_means(time, values, periods):
+    return np.array([window_mean(time, values, start, stop) for start, stop in periods])
+
+
+def span_mean(time, values, periods):
+    """Mean over consecutive periods taken as one window."""
+    return window_mean(time, values, periods[0, 0], periods[-1, 1])
+
+
+def settling_end(periods, averages, target, band):
+    """End of the first period after which every average stays within band of target."""
+    outside = np.nonzero(np.abs(averages - target) > band)[0]
+    if len(outside) == 0:
+        return float(periods[0, 0])
+    return float(periods[outside[-1], 1])
+
+
+# step response
+
+def step_time(time, vtap, before, after):
+    level = 0.5 * (before + after)
+    direction = "rise" if after > before else "fall"
+    found = crossings(time, vtap, level, direction)
+    if len(found) == 0:
+        raise MeasureError("the tap input never crosses its step midpoint")
+    return float(found[0])
+
+
+class Step:
+    """The tap step of a record and the gain around it."""
+
+    def __init__(self, record, release, periods):
+        time, vtap, vout = record["time"], record["vtap"], record["vout"]
+        if len(periods) < 3:
+            raise MeasureError("fewer than three whole chopping periods")
+        before = window_mean(time, vtap, *periods[0])
+        after = span_mean(time, vtap, periods[-2:])
+        if abs(after - before) < 1e-3:
+            raise MeasureError(f"tap step of {abs(after - before) * 1e3:.3f} mV is under 1 mV")
+        self.time = step_time(time, vtap, before, after)
+
+        self.baseline = periods[periods[:, 1] <= self.time][-2:]
+        if len(self.baseline) < 2:
+            raise MeasureError("fewer than two whole periods before the step")
+        self.final = periods[-2:]
+        if self.final[0, 0] < self.time:
+            raise MeasureError("the last two periods do not follow the step")
+
+        self.tap_delta = span_mean(time, vtap, self.final) - span_mean(time, vtap, self.baseline)
+        if abs(self.tap_delta) < 1e-3:
+            raise MeasureError(f"tap step of {abs(self.tap_delta) * 1e3:.3f} mV is under 1 mV")
+        self.out_final = span_mean(time, vout, self.final)
+        self.out_delta = self.out_final - span_mean(time, vout, self.baseline)
+        self.gain = self.out_delta / self.tap_delta
+
+
+# output
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    try:
+        main()
+    except MeasureError as error:
+        script = os.path.basename(sys.argv[0])
+        print(f"{script}: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(0)

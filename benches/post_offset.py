@@ -1,0 +1,41 @@
+import measure
+
+RUNS = (("0p6", 0.6), ("0p9", 0.9), ("1p2", 1.2))
+NOMINAL_GAIN = 20.0
+
+
+def offset(name):
+    record = measure.read_record(measure.record_path(f"offset_{name}.dat"))
+    time = record["time"]
+
+    release = measure.settle_release(time, record["settle"])
+    periods = measure.chop_periods(time, record["ph1"], release)
+    step = measure.Step(record, release, periods)
+    if abs(step.gain - NOMINAL_GAIN) > 0.02 * NOMINAL_GAIN:
+        raise measure.MeasureError(f"closing step gives a gain of {step.gain:.4g}, not 20 within 2%")
+
+    window = periods[periods[:, 0] >= release + measure.RELEASE_DELAY][:2]
+    if len(window) < 2 or window[-1, 1] > step.time:
+        raise measure.MeasureError("no two whole periods between 40 us after settle and the step")
+    measure.check_toggling(window, window[0, 0], window[-1, 1], "in the offset window")
+
+    return measure.span_mean(time, record["vout"], window) / NOMINAL_GAIN
+
+
+def main():
+    offsets = {}
+    for name, common_mode in RUNS:
+        record = f"offset_{name}.dat"
+        try:
+            offsets[common_mode] = offset(name)
+        except measure.MeasureError as error:
+            message = str(error)
+            raise measure.MeasureError(message if message.startswith(record) else f"{record}: {message}")
+
+    for name, common_mode in RUNS:
+        measure.report("vos_uv", abs(offsets[common_mode]) * 1e6)
+    measure.report("dvos_uv", abs(offsets[1.2] - offsets[0.6]) * 1e6)
+
+
+if __name__ == "__main__":
+    measure.run(main)

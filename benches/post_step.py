@@ -1,0 +1,42 @@
+import numpy as np
+
+import measure
+
+
+def main():
+    record = measure.read_record(measure.record_path("step.dat"))
+    time = record["time"]
+
+    release = measure.settle_release(time, record["settle"])
+    periods = measure.chop_periods(time, record["ph1"], release)
+    step = measure.Step(record, release, periods)
+
+    if step.baseline[0, 0] - release < measure.RELEASE_DELAY:
+        raise measure.MeasureError(
+            f"settle fell {(step.baseline[0, 0] - release) * 1e6:.1f} us before the baseline, under 40 us")
+    if time[-1] - step.time < 28e-6:
+        raise measure.MeasureError(f"the record ends {(time[-1] - step.time) * 1e6:.1f} us after the step, under 28 us")
+    measure.check_toggling(periods, step.baseline[0, 0], time[-1], "from the baseline to the end")
+
+    # settling of the period averages
+    after = periods[periods[:, 0] >= step.time]
+    averages = measure.period_means(time, record["vout"], after)
+    settled = measure.settling_end(after, averages, step.out_final, 0.01 * abs(step.out_delta))
+
+    # ripple outside the track starts
+    start, stop = step.baseline[0, 0], step.baseline[-1, 1]
+    keep = (time >= start) & (time <= stop)
+    for edge in measure.rising_edges(time, record["track"]):
+        keep &= ~((time >= edge) & (time <= edge + 200e-9))
+    if not np.any(keep):
+        raise measure.MeasureError("no output samples left for the ripple")
+    ripple = np.ptp(record["vout"][keep])
+
+    measure.report("gain", step.gain)
+    measure.report("settle_us", (settled - step.time) * 1e6)
+    measure.report("ripple_mv", ripple * 1e3)
+    measure.report("idd_ua", measure.span_mean(time, record["idd"], step.baseline) * 1e6)
+
+
+if __name__ == "__main__":
+    measure.run(main)

@@ -1,0 +1,48 @@
+meiro-chop start-up from a supply ramp with 20 mV across the shunt
+
+.include benches/environment.spice
+.include benches/clock.spice
+.include circuits/meiro_chop.spice
+
+* supply ramps over 10 us, reset released 5 us after it
+.param vcm=0.9 tramp=10u trelease=15.03u tend=160u
+
+* supplies and reference
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vidd vdd vdd_ip 0
+vref vref 0 {vdd/2}
+iref vdd ibias 10u
+
+* core rail and a load current held from the start
+vrail rail 0 {vcm}
+iload load 0 20
+xshunt rail load inp inn tap_p tap_n 0 shunt_taps
+
+* 16 mhz clock, reset and divider
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+xclock clk rst_n ph1 ph2 settle vdd 0 clock_source
+
+xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+
+* adc sampling inputs, tracking 8 of every 16 clocks
+vtrack track 0 pulse(0 {vdd} 0.3u 1n 1n 0.499u 1u)
+vtrack_b track_b 0 pulse({vdd} 0 0.3u 1n 1n 0.499u 1u)
+xadc_p outp track track_b vref vdd 0 adc_input
+xadc_n outn track track_b vref vdd 0 adc_input
+
+.tran 5n {tend} 0 10n
+
+.control
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) v(vdd) v(xdut.vg_p) v(xdut.vg_n) i(vidd)
+run
+set wr_singlescale
+set wr_vecnames
+let vtap = v(tap_p) - v(tap_n)
+let vout = v(outp) - v(outn)
+let idd = i(vidd)
+let vgdiff = v(xdut.vg_p) - v(xdut.vg_n)
+let vsup = v(vdd)
+wrdata startup.dat vtap vout ph1 settle track idd vgdiff vsup
+.endc
+.end

@@ -1,0 +1,10 @@
+.subckt meiro_chop inp inn outp outn ibias ph1 ph2 settle vdd vss
+xchop_in inp inn cin_p cin_n ph1 ph2 vdd vss chopper
+xchop_fb outn outp fb_p fb_n ph1 ph2 vdd vss chopper
+xcaps cin_p cin_n fb_p fb_n vg_p vg_n vss cap_array
+xvg vg_p vg_n vcmi ipr settle vdd vss input_bias
+xpair vg_p vg_n d_p d_n cs input_pair
+xota d_p d_n cs outp outn ph1 ph2 vtail vtcas vcmfb vdd vss ota
+xcmfb outp outn vcmfb vbn vdd vss cmfb
+xbias ibias vcmi ipr vtail vtcas vbn vdd vss bias
+.ends meiro_chop

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. Each fault below was
+worked with numbers at its failing case. The fixes are in the design, and the last column names the
+bench, row or test that shows each one. Rows of the project's own configuration are named as
+``bench.figure``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 20 mV across the shunt during reset leaves Cin x 20 mV of differential charge on vg after
+       release. The output then alternates every half period and decays only through the
+       pseudo-resistors, and clips at 40 mV and 1.62 V.
+     - serious
+     - While settle is high both phases are high, so the input, feedback and output choppers join
+       their pairs of nodes and the reset switches hold vg at vcmi. Settle falls first, one clock of
+       dead time follows, then ph1.
+     - startup bench with 20 mV held through reset: ``startup.vg_release_mv`` (at most 1 mV),
+       ``startup.out_reset_mv`` (at most 5 mV), and the post refuses a settled value that is not
+       20 times the tap input within 2%.
+   * - R2
+     - With the phases held, Cfb blocks DC, the OTA runs open loop and any sample with more than
+       80 uV of offset rails it, so noise and margins were taken on a saturated amplifier.
+     - serious
+     - The noise and loop decks carry a declared bench-only DC fixture: a noiseless resistor of
+       about 20 times the vg path resistance across each Cfb, in series with vcmi - vdd/2.
+     - ``noise.op_out_v``, ``noise.op_vg_mv``, ``loop.op_out_v`` and ``loop.op_vg_mv`` at every
+       corner and sample (limits 0.2 V and 50 mV), and one nominal tt run with and without the
+       fixture, recorded in the README.
+   * - R3
+     - About 2 pA of junction leakage at 105 C on each vg, through DC paths of 10 GOhm or more that
+       differ by 35%, leaves about 10 mV at the OTA input and a ripple of about 1.2 V.
+     - serious
+     - The vg path is a replica-biased NMOS pseudo-resistor held to 0.3 to 3 GOhm at every corner.
+       The unity-gain frequency is held near 5 MHz.
+     - vg_dc bench at every corner with 8 samples: ``vg_dc.r_path_gohm`` (0.3 to 3 GOhm) and
+       ``vg_dc.vg_diff_mv`` (at most 1 mV).
+   * - R4
+     - The shunt reads 1.070 mOhm at ff_hot and 1.045 mOhm at ss_cold, so a gain divided by the
+       nominal 20 mV reads 21.4 on a perfect amplifier.
+     - serious
+     - The gain is the change of the period-averaged output over the change of the period-averaged
+       differential at the shunt's Kelvin taps, over the same windows.
+     - known-answer tests of the step post (21.05 mV in, 421 mV out reads 20.00; each sign
+       reversed reads -20.00; both reversed reads 20.00; a record without tap data fails), and the
+       step bench at ss_cold and ff_hot.
+   * - R5
+     - A feedback chopper wired like the input chopper closes a positive loop, and crossing the
+       input side instead gives -20.
+     - serious
+     - The input chopper is straight and the feedback chopper crossed (outn reaches Cfb on vg_p in
+       ph1), inp is the rail-side tap, and outp - outn = +20 (inp - inn).
+     - ``spec:function_tt`` at +20, the planted fault with the feedback chopper's phases exchanged,
+       and the known-answer test with the taps swapped.
+   * - R6
+     - With |VT| of pfet_01v8 at 1.05 to 1.12 V (ss, 0 C) and vcmi at 0.45 V the tail and its
+       cascode keep at most 0.07 V at 1.62 V.
+     - serious
+     - vcmi sits near 0.15 V at ss_cold and follows a replica of the pair and tail.
+     - step bench at ss_cold, and the crossings at ss 1.62 V 0 C and ff 1.62 V 105 C.
+   * - R7
+     - A stuck output, an output short left closed, or a measure that kept its old value gives a
+       passing offset, CMRR or start-up figure.
+     - serious
+     - Every offset transient ends with the 20 mV step, and its post refuses the run unless that
+       gain is 20 within 2%, settle fell 40 us before the window and ph1 toggled in the window.
+       The start-up post refuses a settled value that is not 20 times the tap input.
+     - tests of the posts on synthetic records (stuck output, settle never released, no toggling)
+       and ``chopper_ron.ron_ohm`` at 0.6, 0.9 and 1.2 V.
+   * - R8
+     - With the kit's noise parameters the pair and loads give 22 to 24 nV/rtHz and a 50 kHz
+       flicker corner adds 7 nV/rtHz, for 26 to 28 nV/rtHz against 30.
+     - moderate
+     - gm1 at least 300 uS a side, L at least 1 um, loads with gm2/gm1 at most 0.3 and a flicker
+       corner below 10 kHz. The model takes its noise densities from the blocks' .noise.
+     - ``noise.vn_nv`` at every corner with 8 samples.
+   * - R9
+     - Offset transients are 64 us or more, three to a run, and a fault aimed at a sampled row
+       reruns it at every corner and sample.
+     - moderate
+     - Faults are aimed at function_tt, noise, the model or a drawn block's own row. Each bench's
+       CPU time is measured.
+     - CPU times in the README and the wall time of CI's sign-off run.

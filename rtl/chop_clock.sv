@@ -1,0 +1,45 @@
+module chop_clock (
+    input  logic clk,
+    input  logic rst_n,
+    output logic ph1,
+    output logic ph2,
+    output logic settle
+);
+
+    // reset synchronizer
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // divider and phases
+    // The phases are decoded from the count before it advances, so the dead
+    // count 0 follows the clock on which settle falls and ph1 rises one clock later.
+    logic [5:0] count;
+    logic       chopping;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            count    <= 6'd0;
+            chopping <= 1'b0;
+            settle   <= 1'b1;
+            ph1      <= 1'b1;
+            ph2      <= 1'b1;
+        end else begin
+            count <= count + 6'd1;
+            if (count == 6'd63)
+                chopping <= 1'b1;
+            settle <= !(chopping || count == 6'd63);
+            ph1    <= !chopping || (count >= 6'd1 && count <= 6'd31);
+            ph2    <= !chopping || (count >= 6'd33);
+        end
+    end
+
+endmodule

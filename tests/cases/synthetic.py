@@ -1,0 +1,190 @@
+"""Synthetic bench records in the layout that ngspice's wrdata writes."""
+
+import numpy as np
+
+VDD = 1.8
+CLOCK = 62.5e-9
+EDGE = 1e-9
+PERIOD = 64 * CLOCK
+TRACK_PERIOD = 16 * CLOCK
+RELEASE = 5.0745e-6
+
+# track rises fall clear of the ripple peaks, 0.5 us before each
+TRACK_OFFSET = 0.7e-6
+
+
+def ph1_rises(release, stop, clocks=64):
+    """Chopping starts one dead clock after settle falls."""
+    first = release + 2 * CLOCK
+    return np.arange(first, stop, clocks * CLOCK)
+
+
+def pwl(points):
+    times, values = zip(*points)
+    return np.array(times), np.array(values)
+
+
+def logic_points(release, stop, clocks=64):
+    """Breakpoints of settle and ph1 (high in settle, counts 1 to 31 after).
+
+    Every edge is centred on its nominal time, where it crosses half the supply."""
+    half = EDGE / 2
+    if release is None:
+        return [(0.0, VDD), (stop, VDD)], [(0.0, VDD), (stop, VDD)]
+    settle = [(0.0, VDD), (release - half, VDD), (release + half, 0.0)]
+    ph1 = [(0.0, VDD), (release + CLOCK - half, VDD), (release + CLOCK + half, 0.0)]
+    high = (clocks // 2 - 1) * CLOCK
+    for rise in ph1_rises(release, stop, clocks):
+        ph1 += [(rise - half, 0.0), (rise + half, VDD), (rise + high - half, VDD), (rise + high + half, 0.0)]
+    return settle, ph1
+
+
+def track_points(stop, offset=TRACK_OFFSET):
+    """ADC track, high for 8 of every 16 clocks."""
+    half = EDGE / 2
+    points = [(0.0, 0.0)]
+    for rise in np.arange(offset, stop, TRACK_PERIOD):
+        points += [(rise - half, 0.0), (rise + half, VDD),
+                   (rise + TRACK_PERIOD / 2 - half, VDD), (rise + TRACK_PERIOD / 2 + half, 0.0)]
+    return points
+
+
+def spike_points(stop, height, offset=TRACK_OFFSET):
+    """Doublet of zero area after each track rise, as ADC kickback."""
+    points = [(0.0, 0.0)]
+    for rise in np.arange(offset, stop, TRACK_PERIOD):
+        points += [(rise, 0.0), (rise + EDGE, height), (rise + 50e-9, height),
+                   (rise + 50e-9 + EDGE, -height), (rise + 100e-9, -height), (rise + 100e-9 + EDGE, 0.0)]
+    return points
+
+
+def ripple_points(rises, stop, amplitude):
+    """Triangle of zero mean over every ph1 period, peaks at +-amplitude."""
+    points = [(0.0, 0.0)]
+    if len(rises) == 0:
+        return points
+    points.append((rises[0], 0.0))
+    for rise in rises:
+        points += [(rise + PERIOD / 4, amplitude), (rise + 3 * PERIOD / 4, -amplitude), (rise + PERIOD, 0.0)]
+    return points
+
+
+def time_grid(stop, corners, seed=1):
+    """Non-uniform grid of 4 to 16 ns steps, holding every corner of the PWL waves."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(4e-9, 16e-9, int(stop / 4e-9) + 10)
+    grid = np.concatenate(([0.0], np.cumsum(steps)))
+    grid = grid[grid < stop]
+    times = np.concatenate((grid, np.array(corners, dtype=float), [stop]))
+    times = np.unique(times[(times >= 0) & (times <= stop)])
+    return times[np.concatenate(([True], np.diff(times) > 1e-13))]
+
+
+def evaluate(time, points):
+    times, values = pwl(points)
+    return np.interp(time, times, values)
+
+
+def exponential_step(time, start, delta, tau):
+    """0 before start, then delta (1 - exp(-(t - start)/tau)); tau 0 is a jump."""
+    elapsed = time - start
+    if tau == 0:
+        return np.where(elapsed >= 0, delta, 0.0)
+    return np.where(elapsed >= 0, delta * (1 - np.exp(-np.clip(elapsed, 0, None) / tau)), 0.0)
+
+
+def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, tap_step=21.05e-3,
+                out_before=2e-3, out_step=0.421, tau=1e-6, ripple=5e-3, spike=50e-3,
+                idd=210e-6, idd_swing=20e-6, clocks=64, seed=1):
+    """A transient record with a tap step (step bench and offset bench layout).
+
+    The tap ramps over 100 ns from step_at, so its midpoint, which the
+    output step follows, is step_at + 50 ns. Without step_at the step comes
+    a quarter period after the twelfth ph1 rise."""
+    rises = ph1_rises(release, duration, clocks) if release is not None else np.array([])
+    if step_at is None:
+        step_at = (rises[12] if len(rises) > 12 else 53.2e-6) + PERIOD / 4 - 50e-9
+    midpoint = step_at + 50e-9
+
+    settle_pts, ph1_pts = logic_points(release, duration, clocks)
+    tap_pts = [(0.0, tap_before), (step_at, tap_before), (step_at + 100e-9, tap_before + tap_step),
+               (duration, tap_before + tap_step)]
+    ripple_pts = ripple_points(rises, duration, ripple)
+    spike_pts = spike_points(duration, spike)
+    track_pts = track_points(duration)
+    corners = [p[0] for group in (settle_pts, ph1_pts, tap_pts, ripple_pts, spike_pts, track_pts)
+               for p in group] + [midpoint]
+    time = time_grid(duration, corners, seed)
+
+    track = evaluate(time, track_pts)
+    record = {
+        "time": time,
+        "vtap": evaluate(time, tap_pts),
+        "vout": out_before + exponential_step(time, midpoint, out_step, tau)
+        + evaluate(time, ripple_pts) + evaluate(time, spike_pts),
+        "ph1": evaluate(time, ph1_pts),
+        "settle": evaluate(time, settle_pts),
+        "track": track,
+        "idd": idd + idd_swing * (2 * track / VDD - 1),
+    }
+    return record, midpoint
+
+
+def offset_record(vos, duration=72e-6, gain=20.0, **options):
+    """No input until a closing 20 mV step a quarter period after the window."""
+    release = options.get("release", RELEASE)
+    rises = ph1_rises(release, duration)
+    window = rises[rises >= release + 40e-6][:3]
+    options.setdefault("step_at", window[2] + PERIOD / 4 - 50e-9)
+    options.setdefault("tau", 0.5e-6)
+    return step_record(duration=duration, tap_step=20e-3, out_before=gain * vos,
+                       out_step=gain * 20e-3, **options)
+
+
+def startup_record(duration=160e-6, ramp_start=0.0, ramp=10e-6, reset_at=15e-6, release=None,
+                   tap=20e-3, gain=20.0, out_reset=3e-3, out_release=-0.1, tau=4e-6,
+                   vg_first=0.4e-3, vg_later=-0.2e-3, ripple=5e-3, idd=210e-6, seed=2):
+    """Supply ramp from 0, tap input held, output settling from its reset value."""
+    if release is None:
+        release = reset_at + 2 * CLOCK + 64 * CLOCK
+    rises = ph1_rises(release, duration)
+    settle_pts, ph1_pts = logic_points(release, duration)
+    supply_pts = [(0.0, 0.0), (ramp_start, 0.0), (ramp_start + ramp, VDD), (duration, VDD)]
+    reset_pts = [(0.0, 0.0), (release - 10e-9, out_reset), (release, out_release)]
+    vg_pts = [(0.0, 0.0), (rises[0], vg_first), (rises[1], vg_first), (rises[1] + EDGE, vg_later),
+              (duration, vg_later)]
+    ripple_pts = ripple_points(rises, duration, ripple)
+    track_pts = track_points(duration)
+    corners = [p[0] for group in (settle_pts, ph1_pts, supply_pts, reset_pts, vg_pts, ripple_pts, track_pts)
+               for p in group] + [release]
+    time = time_grid(duration, corners, seed)
+
+    supply = evaluate(time, supply_pts)
+    scale = supply / VDD
+    final = gain * tap
+    before = time < release
+    vout = np.where(before, np.interp(time, *pwl(reset_pts)),
+                    final + (out_release - final) * np.exp(-np.clip(time - release, 0, None) / tau))
+    record = {
+        "time": time,
+        "vtap": np.full_like(time, tap),
+        "vout": vout + evaluate(time, ripple_pts),
+        "ph1": evaluate(time, ph1_pts) * scale,
+        "settle": evaluate(time, settle_pts) * scale,
+        "track": evaluate(time, track_pts) * scale,
+        "idd": np.full_like(time, idd) * scale,
+        "vgdiff": evaluate(time, vg_pts),
+        "vsup": supply,
+    }
+    return record, release
+
+
+def write_record(path, record, columns=None, digits=10):
+    """Write as ngspice does with wr_singlescale and wr_vecnames."""
+    columns = list(record) if columns is None else columns
+    lines = ["".join(f" {name:<{digits + 7}}" for name in columns)]
+    data = np.column_stack([record[name] for name in columns])
+    for row in data:
+        lines.append("".join(f"{value: .{digits}e} " for value in row))
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+import measure
+import post_offset
+from cases import synthetic
+
+PERIOD = synthetic.PERIOD
+NAMES = ("0p6", "0p9", "1p2")
+
+
+def write_runs(folder, offsets, **options):
+    records = {}
+    for name, vos in zip(NAMES, offsets):
+        record, midpoint = synthetic.offset_record(vos, **options)
+        synthetic.write_record(folder / f"offset_{name}.dat", record)
+        records[name] = (record, midpoint)
+    return records
+
+
+def window_start(release=synthetic.RELEASE):
+    rises = synthetic.ph1_rises(release, 100e-6)
+    return rises[rises >= release + 40e-6][0]
+
+
+def test_known_answer(tmp_path, run_post):
+    write_runs(tmp_path, (30e-6, -12e-6, -10e-6))
+    figures = run_post(post_offset)
+    assert figures["vos_uv"] == [pytest.approx(30.0, abs=0.01), pytest.approx(12.0, abs=0.01),
+                                 pytest.approx(10.0, abs=0.01)]
+    assert figures["dvos_uv"] == [pytest.approx(40.0, abs=0.01)]
+
+
+def test_offsets_keep_their_order(tmp_path, run_post):
+    write_runs(tmp_path, (-10e-6, 25e-6, 30e-6))
+    figures = run_post(post_offset)
+    assert figures["vos_uv"] == [pytest.approx(10.0, abs=0.01), pytest.approx(25.0, abs=0.01),
+                                 pytest.approx(30.0, abs=0.01)]
+    assert figures["dvos_uv"] == [pytest.approx(40.0, abs=0.01)]
+
+
+def test_dvos_is_signed_difference(tmp_path, run_post):
+    write_runs(tmp_path, (20e-6, 0.0, 50e-6))
+    assert run_post(post_offset)["dvos_uv"] == [pytest.approx(30.0, abs=0.01)]
+
+
+def test_vos_divides_by_nominal_gain(tmp_path, run_post):
+    write_runs(tmp_path, (30e-6, 30e-6, 30e-6), gain=20.3)
+    assert run_post(post_offset)["vos_uv"] == [pytest.approx(30.0 * 20.3 / 20, abs=0.01)] * 3
+
+
+@pytest.mark.parametrize("period, counted", [(-1, False), (0, True), (1, True), (2, False)])
+def test_window_is_first_two_periods_after_40us(tmp_path, run_post, period, counted):
+    """A 2 mV output bump over one period around the window (period 0 is its first)."""
+    records = write_runs(tmp_path, (0.0, 0.0, 0.0))
+    record, _ = records["0p9"]
+    start = window_start() + period * PERIOD
+    time = record["time"]
+    record["vout"] = record["vout"] + np.where((time >= start) & (time < start + PERIOD), 2e-3, 0.0)
+    synthetic.write_record(tmp_path / "offset_0p9.dat", record)
+    expected = 1e-3 / 20 * 1e6 if counted else 0.0
+    assert run_post(post_offset)["vos_uv"][1] == pytest.approx(expected, abs=0.01)
+
+
+def test_window_follows_release(tmp_path, run_post):
+    write_runs(tmp_path, (15e-6, 15e-6, 15e-6), release=8e-6, duration=76e-6)
+    assert run_post(post_offset)["vos_uv"] == [pytest.approx(15.0, abs=0.01)] * 3
+
+
+# refusals
+
+@pytest.fixture
+def signoff_dir(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def spoil(folder, name, column, values):
+    record, _ = synthetic.offset_record(0.0)
+    record[column] = values(record["time"])
+    synthetic.write_record(folder / f"offset_{name}.dat", record)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_stuck_output_fails(signoff_dir, name):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    spoil(signoff_dir, name, "vout", lambda time: np.zeros_like(time))
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: closing step gives a gain of 0"):
+        post_offset.main()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_settle_never_released_fails(signoff_dir, name):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    spoil(signoff_dir, name, "settle", lambda time: np.full_like(time, synthetic.VDD))
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: settle never falls"):
+        post_offset.main()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ph1_not_toggling_fails(signoff_dir, name):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    spoil(signoff_dir, name, "ph1", lambda time: np.full_like(time, synthetic.VDD))
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: fewer than three"):
+        post_offset.main()
+
+
+def test_ph1_wrong_period_fails(signoff_dir):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    fast, _ = synthetic.step_record(duration=72e-6, clocks=60, step_at=58e-6, tap_step=20e-3, out_step=0.4)
+    synthetic.write_record(signoff_dir / "offset_1p2.dat", fast)
+    with pytest.raises(measure.MeasureError, match="offset_1p2.dat: ph1 period of 3.750 us"):
+        post_offset.main()
+
+
+@pytest.mark.parametrize("gain, accepted", [(19.5, False), (19.7, True), (20.3, True), (20.5, False), (-20.0, False)])
+def test_closing_gain_within_2_percent(signoff_dir, gain, accepted):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    record, _ = synthetic.offset_record(0.0, gain=gain)
+    synthetic.write_record(signoff_dir / "offset_0p6.dat", record)
+    if accepted:
+        post_offset.main()
+    else:
+        with pytest.raises(measure.MeasureError, match="not 20 within 2%"):
+            post_offset.main()
+
+
+def test_step_before_window_fails(signoff_dir):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    record, _ = synthetic.offset_record(0.0, step_at=window_start() + PERIOD + 1e-6)
+    synthetic.write_record(signoff_dir / "offset_0p9.dat", record)
+    with pytest.raises(measure.MeasureError, match="no two whole periods"):
+        post_offset.main()
+
+
+def test_missing_run_fails(signoff_dir):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    (signoff_dir / "offset_1p2.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="offset_1p2.dat.*cannot read"):
+        post_offset.main()
+
+
+def test_without_tap_data_fails(signoff_dir):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    record, _ = synthetic.offset_record(0.0)
+    columns = [name for name in measure.TRANSIENT_COLUMNS if name != "vtap"]
+    synthetic.write_record(signoff_dir / "offset_0p6.dat", record, columns)
+    with pytest.raises(measure.MeasureError, match="missing column vtap"):
+        post_offset.main()

@@ -1,0 +1,71 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from cases import synthetic
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_all(folder):
+    record, _ = synthetic.step_record()
+    synthetic.write_record(folder / "step.dat", record, ["time", "vtap", "vout", "ph1", "settle", "track", "idd"])
+    for name in ("0p6", "0p9", "1p2"):
+        record, _ = synthetic.offset_record(10e-6)
+        synthetic.write_record(folder / f"offset_{name}.dat", record)
+    record, _ = synthetic.startup_record()
+    synthetic.write_record(folder / "startup.dat", record)
+
+
+def run(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join("benches", script)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("script, names", [
+    ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua"]),
+    ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"]),
+    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv"]),
+])
+def test_script_prints_figures(tmp_path, script, names):
+    write_all(tmp_path)
+    result = run(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == names
+    for line in lines:
+        float(line.split(" = ")[1])
+
+
+@pytest.mark.parametrize("script, record", [
+    ("post_step.py", "step.dat"),
+    ("post_offset.py", "offset_0p9.dat"),
+    ("post_startup.py", "startup.dat"),
+])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "truncated"])
+def test_script_refuses_with_one_line(tmp_path, script, record, damage):
+    write_all(tmp_path)
+    path = tmp_path / record
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    else:
+        path.write_text(path.read_text()[:-40])
+    result = run(script, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith(f"{script}: ")
+    assert record in result.stderr
+
+
+def test_script_needs_signoff_dir(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, os.path.join("benches", "post_step.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR" in result.stderr

@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+import measure
+import post_startup
+from cases import synthetic
+
+PERIOD = synthetic.PERIOD
+RAMP_END = 10e-6 * 0.999
+
+
+def write_startup(folder, record, columns=None):
+    synthetic.write_record(folder / "startup.dat", record, columns)
+
+
+def expected_t_us(release, final, start_value, tau, ramp_end=RAMP_END, duration=160e-6):
+    """Period averages of the exponential approach worked out in closed form."""
+    starts = synthetic.ph1_rises(release, duration)
+    starts = starts[starts + PERIOD <= duration]
+    delta = start_value - final
+    averages = final + delta * tau / PERIOD * (np.exp(-(starts - release) / tau)
+                                               - np.exp(-(starts + PERIOD - release) / tau))
+    settled = np.mean(averages[-2:])
+    outside = np.nonzero(np.abs(averages - settled) > 0.01 * abs(settled))[0]
+    return (starts[outside[-1]] + PERIOD - ramp_end) * 1e6
+
+
+def test_known_answer(tmp_path, run_post):
+    record, release = synthetic.startup_record()
+    write_startup(tmp_path, record)
+    figures = run_post(post_startup)
+    assert figures["t_us"] == [pytest.approx(expected_t_us(release, 0.4, -0.1, 4e-6), abs=1e-3)]
+    assert figures["t_us"] == [pytest.approx(19.125 + 0.125 + 20 - 9.99, abs=1e-3)]
+    assert figures["vg_release_mv"] == [pytest.approx(0.4, abs=1e-3)]
+    assert figures["out_reset_mv"] == [pytest.approx(3.0, abs=1e-3)]
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6, 8e-6])
+def test_settling_time(tmp_path, run_post, tau):
+    record, release = synthetic.startup_record(tau=tau)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["t_us"] == [pytest.approx(expected_t_us(release, 0.4, -0.1, tau), abs=1e-3)]
+
+
+def test_negative_input(tmp_path, run_post):
+    record, release = synthetic.startup_record(tap=-20e-3, out_release=0.1)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["t_us"] == [pytest.approx(expected_t_us(release, -0.4, 0.1, 4e-6), abs=1e-3)]
+
+
+def test_time_runs_from_ramp_end(tmp_path, run_post):
+    record, release = synthetic.startup_record(ramp_start=2e-6, reset_at=17e-6)
+    write_startup(tmp_path, record)
+    expected = expected_t_us(release, 0.4, -0.1, 4e-6, ramp_end=2e-6 + RAMP_END)
+    assert run_post(post_startup)["t_us"] == [pytest.approx(expected, abs=1e-3)]
+    assert expected == pytest.approx(19.125 + 0.125 + 20 - 9.99, abs=1e-3)
+
+
+@pytest.mark.parametrize("period, end", [(8, 9), (12, 13), (2, 5)])
+def test_settling_takes_the_last_excursion(tmp_path, run_post, period, end):
+    """A 10 mV bump over one period; the approach itself leaves period 4."""
+    record, release = synthetic.startup_record()
+    start = release + 2 * synthetic.CLOCK + period * PERIOD
+    time = record["time"]
+    record["vout"] = record["vout"] + np.where((time >= start) & (time < start + PERIOD), 10e-3, 0.0)
+    write_startup(tmp_path, record)
+    expected = (release + 2 * synthetic.CLOCK + end * PERIOD - RAMP_END) * 1e6
+    assert run_post(post_startup)["t_us"] == [pytest.approx(expected, abs=1e-3)]
+
+
+@pytest.mark.parametrize("first, later", [(0.4e-3, -0.2e-3), (-0.2e-3, 0.4e-3), (-0.7e-3, 0.1e-3)])
+def test_vg_release_is_the_first_period(tmp_path, run_post, first, later):
+    record, _ = synthetic.startup_record(vg_first=first, vg_later=later)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["vg_release_mv"] == [pytest.approx(abs(first) * 1e3, abs=1e-3)]
+
+
+@pytest.mark.parametrize("value", [3e-3, -4e-3, 0.5e-3])
+def test_out_reset_is_10ns_before_settle_falls(tmp_path, run_post, value):
+    record, _ = synthetic.startup_record(out_reset=value)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["out_reset_mv"] == [pytest.approx(abs(value) * 1e3, abs=1e-3)]
+
+
+def test_ramp_end():
+    time = np.linspace(0, 20e-6, 2001)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    assert post_startup.ramp_end(time, supply) == pytest.approx(9.99e-6, abs=1e-12)
+    slow = 1.8 * (1 - np.exp(-time / 2e-6))
+    expected = -2e-6 * np.log(1 - 0.999 * slow[-1] / 1.8)
+    assert expected == pytest.approx(13.8e-6, abs=0.1e-6)
+    assert post_startup.ramp_end(time, slow) == pytest.approx(expected, abs=2e-9)
+    with pytest.raises(measure.MeasureError, match="does not ramp"):
+        post_startup.ramp_end(time, np.full_like(time, 1.8))
+    with pytest.raises(measure.MeasureError, match="at or below zero"):
+        post_startup.ramp_end(time, np.zeros_like(time))
+
+
+# refusals
+
+@pytest.fixture
+def signoff_dir(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def refused(folder, record, message, columns=None):
+    write_startup(folder, record, columns)
+    with pytest.raises(measure.MeasureError, match=message):
+        post_startup.main()
+
+
+@pytest.mark.parametrize("level", [0.0, 0.9, 1.8])
+def test_stuck_output_fails(signoff_dir, level):
+    record, _ = synthetic.startup_record()
+    record["vout"] = np.full_like(record["time"], level)
+    refused(signoff_dir, record, "not 20 times the tap input")
+
+
+def test_settle_never_released_fails(signoff_dir):
+    record, _ = synthetic.startup_record()
+    record["settle"] = record["vsup"].copy()
+    refused(signoff_dir, record, "settle never falls")
+
+
+@pytest.mark.parametrize("level", [0.0, 1.8])
+def test_ph1_not_toggling_fails(signoff_dir, level):
+    record, _ = synthetic.startup_record()
+    record["ph1"] = np.minimum(record["vsup"], level)
+    refused(signoff_dir, record, "ph1 does not toggle")
+
+
+def test_ph1_stops_toggling_fails(signoff_dir):
+    record, _ = synthetic.startup_record()
+    record["ph1"] = np.where(record["time"] > 100e-6, 0.0, record["ph1"])
+    refused(signoff_dir, record, "ph1 stops toggling")
+
+
+@pytest.mark.parametrize("gain, accepted", [(19.5, False), (19.7, True), (20.3, True), (20.5, False), (-20.0, False)])
+def test_settled_value_against_tap(signoff_dir, gain, accepted):
+    record, _ = synthetic.startup_record(gain=gain)
+    write_startup(signoff_dir, record)
+    if accepted:
+        post_startup.main()
+    else:
+        with pytest.raises(measure.MeasureError, match="not 20 times the tap input"):
+            post_startup.main()
+
+
+@pytest.mark.parametrize("column", ["vgdiff", "vsup", "vtap"])
+def test_missing_column_fails(signoff_dir, column):
+    record, _ = synthetic.startup_record()
+    columns = [name for name in measure.STARTUP_COLUMNS if name != column]
+    refused(signoff_dir, record, f"missing column {column}", columns)
+
+
+def test_short_record_fails(signoff_dir):
+    record, _ = synthetic.startup_record(duration=26e-6)
+    refused(signoff_dir, record, "ph1 does not toggle")

@@ -1,0 +1,220 @@
+import numpy as np
+import pytest
+
+import measure
+import post_step
+from cases import synthetic
+
+COLUMNS = list(measure.TRANSIENT_COLUMNS)
+PERIOD = synthetic.PERIOD
+
+
+def write_step(folder, record, columns=COLUMNS):
+    synthetic.write_record(folder / "step.dat", record, columns)
+
+
+def rises(record):
+    release = measure.settle_release(record["time"], record["settle"])
+    return measure.chop_periods(record["time"], record["ph1"], release)[:, 0]
+
+
+def add_over(record, start, stop, column, amount):
+    time = record[column if column == "time" else "time"]
+    record[column] = record[column] + np.where((time >= start) & (time < stop), amount, 0.0)
+
+
+def expected_settle(record, midpoint, delta, tau):
+    """Period averages of delta (1 - exp(-t/tau)) worked out in closed form."""
+    edges = rises(record)
+    starts = edges[edges >= midpoint][:-1]
+    deviation = delta * tau / PERIOD * (np.exp(-(starts - midpoint) / tau) - np.exp(-(starts + PERIOD - midpoint) / tau))
+    outside = np.nonzero(np.abs(deviation) > 0.01 * abs(delta))[0]
+    end = starts[outside[-1]] + PERIOD if len(outside) else starts[0]
+    return (end - midpoint) * 1e6
+
+
+def test_known_answer(tmp_path, run_post):
+    record, midpoint = synthetic.step_record()
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["gain"] == [pytest.approx(20.0, abs=1e-3)]
+    assert figures["settle_us"] == [pytest.approx(expected_settle(record, midpoint, 0.421, 1e-6), abs=1e-3)]
+    assert figures["settle_us"] == [pytest.approx(7.0, abs=1e-3)]
+    assert figures["ripple_mv"] == [pytest.approx(10.0, abs=1e-3)]
+    assert figures["idd_ua"] == [pytest.approx(210.0, abs=1e-3)]
+
+
+@pytest.mark.parametrize("tap_sign, out_sign, gain", [(1, 1, 20.0), (1, -1, -20.0), (-1, 1, -20.0), (-1, -1, 20.0)])
+def test_gain_sign(tmp_path, run_post, tap_sign, out_sign, gain):
+    record, _ = synthetic.step_record(tap_step=tap_sign * 21.05e-3, out_step=out_sign * 0.421)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["gain"] == [pytest.approx(gain, abs=1e-3)]
+
+
+def test_gain_off_nominal(tmp_path, run_post):
+    record, _ = synthetic.step_record(tap_step=20.66e-3, out_step=0.4)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["gain"] == [pytest.approx(0.4 / 20.66e-3, abs=1e-3)]
+
+
+@pytest.mark.parametrize("tau, expected", [(0.0, 3.0), (1e-6, 7.0), (2e-6, None), (4e-6, None)])
+def test_settling(tmp_path, run_post, tau, expected):
+    record, midpoint = synthetic.step_record(duration=100e-6, tau=tau)
+    write_step(tmp_path, record)
+    if expected is None:
+        expected = expected_settle(record, midpoint, 0.421, tau)
+    assert run_post(post_step)["settle_us"] == [pytest.approx(expected, abs=1e-3)]
+
+
+@pytest.mark.parametrize("period, settle_us", [(2, 11.0), (5, 23.0), (1, 7.0)])
+def test_settling_takes_the_last_excursion(tmp_path, run_post, period, settle_us):
+    """A 10 mV excursion over one period after the step (numbered from the step's period)."""
+    record, midpoint = synthetic.step_record(duration=100e-6)
+    start = midpoint - PERIOD / 4 + period * PERIOD
+    add_over(record, start, start + PERIOD, "vout", 10e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["settle_us"] == [pytest.approx(settle_us, abs=1e-3)]
+
+
+def test_settling_band_follows_the_step(tmp_path, run_post):
+    """3 mV is inside 1% of a 421 mV step, outside 1% of a 210 mV one."""
+    for out_step, tap_step, expected in ((0.421, 21.05e-3, 7.0), (0.2105, 10.525e-3, 15.0)):
+        record, midpoint = synthetic.step_record(duration=100e-6, out_step=out_step, tap_step=tap_step)
+        start = midpoint - PERIOD / 4 + 3 * PERIOD
+        add_over(record, start, start + PERIOD, "vout", 3e-3)
+        write_step(tmp_path, record)
+        assert run_post(post_step)["settle_us"] == [pytest.approx(expected, abs=1e-3)]
+
+
+@pytest.mark.parametrize("offset, changes", [(-3, False), (-2, True), (-1, True)])
+def test_baseline_is_the_last_two_periods(tmp_path, run_post, offset, changes):
+    record, midpoint = synthetic.step_record()
+    start = midpoint - PERIOD / 4 + offset * PERIOD
+    add_over(record, start, start + PERIOD, "vout", 40e-3)
+    write_step(tmp_path, record)
+    gain = run_post(post_step)["gain"][0]
+    if changes:
+        assert gain == pytest.approx((0.421 - 0.02) / 21.05e-3, abs=1e-3)
+    else:
+        assert gain == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("from_end, changes", [(3, False), (2, True), (1, True)])
+def test_final_is_the_last_two_periods(tmp_path, run_post, from_end, changes):
+    record, _ = synthetic.step_record()
+    edges = rises(record)
+    start = edges[-from_end]
+    add_over(record, start, start + PERIOD, "vout", 42.1e-3)
+    write_step(tmp_path, record)
+    gain = run_post(post_step)["gain"][0]
+    assert gain == pytest.approx(21.0 if changes else 20.0, abs=1e-3)
+
+
+def test_ripple_scales(tmp_path, run_post):
+    record, _ = synthetic.step_record(ripple=10e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["ripple_mv"] == [pytest.approx(20.0, abs=1e-3)]
+
+
+def test_ripple_leaves_out_track_starts_only(tmp_path, run_post):
+    """A spike 100 ns after a track start is left out, one 300 ns after is kept."""
+    for delay, kept in ((100e-9, False), (300e-9, True)):
+        record, midpoint = synthetic.step_record()
+        start = midpoint - PERIOD / 4 - 1.5 * PERIOD
+        edge = synthetic.TRACK_OFFSET + np.ceil((start - synthetic.TRACK_OFFSET) / synthetic.TRACK_PERIOD) * synthetic.TRACK_PERIOD
+        add_over(record, edge + delay - 5e-9, edge + delay + 5e-9, "vout", 30e-3)
+        write_step(tmp_path, record)
+        ripple = run_post(post_step)["ripple_mv"][0]
+        if kept:
+            assert ripple > 30.0
+        else:
+            assert ripple == pytest.approx(10.0, abs=1e-3)
+
+
+def test_ripple_only_in_baseline(tmp_path, run_post):
+    record, midpoint = synthetic.step_record()
+    for start in (midpoint - PERIOD / 4 - 3 * PERIOD, midpoint + 10e-6):
+        add_over(record, start + 1e-6, start + 1.01e-6, "vout", 30e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["ripple_mv"] == [pytest.approx(10.0, abs=1e-3)]
+
+
+def test_idd_is_the_baseline_mean(tmp_path, run_post):
+    record, midpoint = synthetic.step_record(idd=105e-6)
+    add_over(record, midpoint, record["time"][-1] + 1, "idd", 100e-6)
+    add_over(record, 0.0, midpoint - PERIOD / 4 - 2 * PERIOD - 20e-9, "idd", 300e-6)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["idd_ua"] == [pytest.approx(105.0, abs=1e-3)]
+
+
+# refusals
+
+def refused(tmp_path, record, message, columns=COLUMNS):
+    write_step(tmp_path, record, columns)
+    with pytest.raises(measure.MeasureError, match=message):
+        post_step.main()
+
+
+@pytest.fixture
+def signoff_dir(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_without_tap_data_fails(signoff_dir):
+    record, _ = synthetic.step_record()
+    refused(signoff_dir, record, "missing column vtap", [name for name in COLUMNS if name != "vtap"])
+
+
+def test_settle_never_falls(signoff_dir):
+    record, _ = synthetic.step_record(release=None, step_at=54e-6)
+    refused(signoff_dir, record, "settle never falls")
+
+
+def test_settle_too_late(signoff_dir):
+    record, _ = synthetic.step_record(release=16e-6, step_at=54e-6)
+    refused(signoff_dir, record, "under 40 us")
+    record, _ = synthetic.step_record(release=9e-6, step_at=58e-6)
+    write_step(signoff_dir, record)
+    post_step.main()
+
+
+def test_ph1_stuck(signoff_dir):
+    record, _ = synthetic.step_record()
+    record["ph1"] = np.full_like(record["time"], synthetic.VDD)
+    refused(signoff_dir, record, "fewer than three")
+
+
+def test_ph1_wrong_period(signoff_dir):
+    record, _ = synthetic.step_record(clocks=32, step_at=54e-6)
+    refused(signoff_dir, record, "ph1 period of 2.000 us")
+
+
+def test_ph1_stops_after_step(signoff_dir):
+    record, midpoint = synthetic.step_record()
+    record["ph1"] = np.where(record["time"] > midpoint + 14e-6, 0.0, record["ph1"])
+    refused(signoff_dir, record, "ph1")
+
+
+def test_record_too_short_after_step(signoff_dir):
+    record, _ = synthetic.step_record(duration=81e-6)
+    refused(signoff_dir, record, "after the step, under 28 us")
+
+
+def test_tap_step_under_1mv(signoff_dir):
+    record, _ = synthetic.step_record(tap_step=0.5e-3, out_step=10e-3)
+    refused(signoff_dir, record, "under 1 mV")
+
+
+def test_stuck_output_reads_no_gain(tmp_path, run_post):
+    record, _ = synthetic.step_record()
+    record["vout"] = np.full_like(record["time"], 0.9)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["gain"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["settle_us"][0] > 20
+
+
+def test_missing_record(signoff_dir):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        post_step.main()

@@ -1,0 +1,19 @@
+# Design failures
+
+Each entry names the failure as it was met in simulation, its cause and the fix that is in the design.
+
+## chopper
+
+- Ron of 2.5 kOhm at 0.9 V at ss_cold with an 8 um PMOS. The NMOS is nearly off there, because body effect leaves it 0.72 V of gate drive. Widening the NMOS barely helped, so the PMOS was widened to 24 um.
+- Charge injection of +7 fC at 0.9 V at tt with a 4 um NMOS, because the PMOS charge dominated. The NMOS was widened to 12 um, which gives +1.2 fC.
+
+## input_bias
+
+- With eight pseudo-resistor devices in series, junction leakage (gmin included) on the seven inner nodes at 105 C came close to each device's current, so the path turned non-linear and vg sat 17 to 25 mV below vcmi. Two devices in series with a shared middle diffusion leave 5.7 mV.
+- An nfet_01v8 of w 0.42 and l 20 found no operating point at ss_cold, after every convergence fallback of ngspice. The pseudo-resistor uses w 0.5 and l 16.
+- Replica sized from W/L arithmetic gave 0.77 GOhm where 2 GOhm was predicted, because subthreshold current does not scale as 1/L between L of 1 and 16 um. The replica is sized from simulation.
+- In the vg_dc bench, a value saved from the first operating point was lost after the second. The deck reads the first run back from its plot by name.
+
+## ota
+
+- Residual offset of 53 to 63 uV in two of eight tt samples, with the pair and the choppers clean. The second stage's own offset reaches the input divided by the first-stage gain, about 100, and the PMOS loads of w 4 and l 1.5 left up to 6.2 mV at the driver gates. The loads (and the CMFB diodes that they mirror) went to w 16 and l 6, and the drivers and first-stage loads to w 8 and l 16 at the same ratio, which leaves at most 18.7 uV over the three corners with 8 samples.
