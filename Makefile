@@ -5,7 +5,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build test clean
+.PHONY: all build setup step test clean
 
 all: build
 
@@ -22,7 +22,13 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	test -f $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
-test:
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+step: build
+	signoff sim signoff/meiro_chop.toml step --corner tt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

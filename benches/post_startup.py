@@ -40,7 +40,9 @@ def main():
     settled_at = measure.settling_end(periods, averages, settled, 0.01 * abs(settled))
 
     measure.report("t_us", (settled_at - ramped) * 1e6)
-    measure.report("vg_release_mv", abs(measure.window_mean(time, record["vgdiff"], *periods[0])) * 1e3)
+    # charge trapped at release would hold vg apart for the pseudo-resistors' time constant, far beyond
+    # the run, whereas the first period after release also holds the loop's own settling transient
+    measure.report("vg_release_mv", abs(measure.span_mean(time, record["vgdiff"], periods[-2:])) * 1e3)
     measure.report("out_reset_mv", abs(np.interp(release - 10e-9, time, record["vout"])) * 1e3)
 
 

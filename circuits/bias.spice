@@ -4,9 +4,9 @@
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail gate and cascode gate
-* the 20 kohm drop leaves the tail units their vdsat plus margin under the cascode
+* the 22 kohm drop leaves the tail units their vdsat plus 50 mv under the cascode, down to ff_hot
 xsink_tail vtcas ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-rshift vtail vtcas vss sky130_fd_pr__res_high_po w=1 l=62
+rshift vtail vtcas vss sky130_fd_pr__res_high_po w=1 l=68
 xdiode_tail vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cmfb tail gate
@@ -23,9 +23,12 @@ xrep_cas2 rcs vtcas rtail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=
 
 * replica common source
 * rcs settles one weak-inversion vsg above vtcas, which is below the cascode's own vsg.
-* this leaves the cascode at least 50 mv beyond vdsat at ss_cold, and the width sets that margin.
+* the width sets the cascode's margin: with two units it fell to -4 mv at ff_hot, four give 40 mv there.
+* more units would starve the vcmi sink at ss_cold, where vcmi falls to 0.09 v.
 xlevel1 vss vtcas rcs rcs sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xlevel2 vss vtcas rcs rcs sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xlevel3 vss vtcas rcs rcs sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xlevel4 vss vtcas rcs rcs sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * vcmi
 * half a pair side at the pair's current density, as a diode from rcs, so vcmi is rcs less the pair's vsg.

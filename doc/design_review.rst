@@ -92,3 +92,49 @@ First review of the plan
      - Faults are aimed at function_tt, noise, the model or a drawn block's own row. Each bench's
        CPU time is measured.
      - CPU times in the README and the wall time of CI's sign-off run.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After reset the core rail moves from 0.6 to 0.9 V or more. Cin couples most of the step onto
+       vg, the tail collapses at ss_cold, and vg returns only through the pseudo-resistors over
+       milliseconds. No bench moved the rail after release.
+     - serious
+     - rst_n must stay low until the rail is stable and be pulsed after any rail change of more
+       than about 50 mV (README, Ports). One settle sequence of 4 us restores the operating point.
+     - rail_move bench at every corner, ``rail_move.gain`` within 2% of 20 after a move from 0.6
+       to 1.2 V and a new reset. The same run without the new reset reads a gain of 2.6 and a
+       supply current of 54 uA at ss_cold (a scratch copy of the deck with the reset pulse removed).
+   * - S2
+     - Each drawn block in a configuration of its own is extracted alone, so offsets that the
+       chopper and the capacitor array add with the same sign are never simulated together.
+     - moderate
+     - The offset, gain and CMRR rows are to run in one analog configuration that lists the
+       chopper, input_pair and cap_array with their extracted netlists in the same circuit, and
+       its transients are to be counted in the CPU budget.
+     - not built yet, listed as ``extracted.together`` in signoff/pending.
+   * - S3
+     - A 64 us step run ends 11 us after the step, so settle_us can never exceed 20 us and the
+       final value comes from the only two periods after the step.
+     - serious
+     - The step run ends at 86 us, 31.8 us after the step. The final value is the mean of the last
+       two periods, and the post refuses a record that ends less than 28 us after the step.
+     - step bench, and the post's test of a record that ends too early.
+   * - S4
+     - PMOS pseudo-resistors have about 0.15 V of Vsg at a vcmi of 0.15 V and do not conduct at
+       ss_cold, so leakage sets vg.
+     - serious
+     - NMOS pseudo-resistors, whose gate is held one replica Vgs above vcmi by 100 nA through a
+       diode-connected replica.
+     - ``vg_dc.r_path_gohm`` within 0.3 to 3 GOhm and ``vg_dc.vg_diff_mv`` at most 1 mV, at every
+       corner with 8 samples.

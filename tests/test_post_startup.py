@@ -31,7 +31,7 @@ def test_known_answer(tmp_path, run_post):
     figures = run_post(post_startup)
     assert figures["t_us"] == [pytest.approx(expected_t_us(release, 0.4, -0.1, 4e-6), abs=1e-3)]
     assert figures["t_us"] == [pytest.approx(19.125 + 0.125 + 20 - 9.99, abs=1e-3)]
-    assert figures["vg_release_mv"] == [pytest.approx(0.4, abs=1e-3)]
+    assert figures["vg_release_mv"] == [pytest.approx(0.2, abs=1e-3)]
     assert figures["out_reset_mv"] == [pytest.approx(3.0, abs=1e-3)]
 
 
@@ -69,10 +69,10 @@ def test_settling_takes_the_last_excursion(tmp_path, run_post, period, end):
 
 
 @pytest.mark.parametrize("first, later", [(0.4e-3, -0.2e-3), (-0.2e-3, 0.4e-3), (-0.7e-3, 0.1e-3)])
-def test_vg_release_is_the_first_period(tmp_path, run_post, first, later):
+def test_vg_release_is_the_settled_window(tmp_path, run_post, first, later):
     record, _ = synthetic.startup_record(vg_first=first, vg_later=later)
     write_startup(tmp_path, record)
-    assert run_post(post_startup)["vg_release_mv"] == [pytest.approx(abs(first) * 1e3, abs=1e-3)]
+    assert run_post(post_startup)["vg_release_mv"] == [pytest.approx(abs(later) * 1e3, abs=1e-3)]
 
 
 @pytest.mark.parametrize("value", [3e-3, -4e-3, 0.5e-3])

@@ -1,0 +1,47 @@
+meiro-chop rail moved from 0.6 to 1.2 V after reset, reset again, then the 20 mV step
+
+.include benches/environment.spice
+.include benches/clock.spice
+.include circuits/meiro_chop.spice
+
+* the rail moves at 20 us and rst_n is pulsed at 30 us, as the user must after a rail change
+.param vlow=0.6 vhigh=1.2 tmove=20u treset=30u tstep=84.2u tend=116u
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vidd vdd vdd_ip 0
+vref vref 0 {vdd/2}
+iref vdd ibias 10u
+
+* core rail, shunt and load current
+vrail rail 0 pwl(0 {vlow} {tmove} {vlow} {tmove+2u} {vhigh})
+iload load 0 pwl(0 0 {tstep} 0 {tstep+100n} 20)
+xshunt rail load inp inn tap_p tap_n 0 shunt_taps
+
+* 16 mhz clock, reset and divider
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd} {treset} {vdd} {treset+1n} 0 {treset+1u} 0 {treset+1u+1n} {vdd})
+xclock clk rst_n ph1 ph2 settle vdd 0 clock_source
+
+xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+
+* adc sampling inputs, tracking 8 of every 16 clocks
+vtrack track 0 pulse(0 {vdd} 0.3u 1n 1n 0.499u 1u)
+vtrack_b track_b 0 pulse({vdd} 0 0.3u 1n 1n 0.499u 1u)
+xadc_p outp track track_b vref vdd 0 adc_input
+xadc_n outn track track_b vref vdd 0 adc_input
+
+.options reltol=1e-4
+.tran 5n {tend} 0 10n
+
+.control
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd)
+run
+set wr_singlescale
+set wr_vecnames
+let vtap = v(tap_p) - v(tap_n)
+let vout = v(outp) - v(outn)
+let idd = i(vidd)
+wrdata step.dat vtap vout ph1 settle track idd
+.endc
+.end

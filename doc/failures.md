@@ -17,3 +17,11 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 ## ota
 
 - Residual offset of 53 to 63 uV in two of eight tt samples, with the pair and the choppers clean. The second stage's own offset reaches the input divided by the first-stage gain, about 100, and the PMOS loads of w 4 and l 1.5 left up to 6.2 mV at the driver gates. The loads (and the CMFB diodes that they mirror) went to w 16 and l 6, and the drivers and first-stage loads to w 8 and l 16 at the same ratio, which leaves at most 18.7 uV over the three corners with 8 samples.
+
+## bias
+
+- The tail cascode ran 4 mV into its linear region at ff_hot, and had 39 mV beyond Vdsat at tt, with two level-shifter units in the vcmi replica. Four units and a 22 kOhm tail-gate drop leave at least 94 mV on the tail and its cascode at ss_cold and 40 mV at ff_hot. Eight units gave more at ff_hot but pushed the vcmi sink 22 mV into its linear region at ss_cold.
+
+## benches
+
+- The period-averaged vg_p - vg_n of the first period after release read 2.9 to 3.1 mV at every corner and failed its 1 mV row. That period holds the loop's own settling from the release, and from the second period on the average is below 0.02 mV. Charge trapped at release would persist for the pseudo-resistors' time constant, so the figure is taken over the settled window at the end of the start-up run.

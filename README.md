@@ -1,0 +1,95 @@
+# meiro-chop
+
+meiro-chop is a chopper-stabilized, capacitively coupled instrumentation amplifier on SKY130 for on-die power telemetry. It senses the millivolt drop across a metal shunt in a processor's core rail at 0.6 to 1.2 V, amplifies it by 20 and drives the sampling input of an ADC. It runs from 1.62 to 1.98 V at junction temperatures of 0 to 105 C, and holds its residual input offset within 50 uV without trim.
+
+Chopping at 250 kHz moves the OTA's offset and flicker noise out of the 40 kHz signal band. The input chopper turns the shunt voltage into a square wave across the input capacitors Cin, the first stage amplifies it at the chopping frequency, and the output chopper between the two stages returns it to baseband, where the Miller second stage integrates it. The feedback chopper modulates the output again before the feedback capacitors Cfb, so the charges of Cin and Cfb cancel at the virtual ground in both phases and the gain is Cin/Cfb = 20.
+
+```
+ rail ── shunt 1 mOhm ──┬── 200 Ohm, 0.5 pF ── inp ─┐                 ┌──── feedback chopper (crossed) ◄───┐
+                        └── 200 Ohm, 0.5 pF ── inn ─┤                 │                                     │
+                                                    ▼                 ▼ Cfb 0.5 pF                          │
+                                 input chopper (straight) ──► Cin 10 pF ──► vg_p/vg_n ──► input_pair ──► ota ──► outp/outn ──► ADC
+                                                                               ▲                         ▲  ▲
+                                                            input_bias (pseudo-resistors, reset)      cmfb  bias ◄── ibias 10 uA
+ clk 16 MHz ──► chop_clock ──► buf_2 ──► ph1, ph2, settle ──► choppers, output chopper, reset switches
+```
+
+The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of the shunt, so a load current gives a positive output step.
+
+## Results
+
+Figures come from `signoff run signoff/meiro_chop.toml`, which simulates the whole amplifier at transistor level with the clock divider in ngspice through d_cosim. Every figure below is from the schematic, since no block is drawn yet. Rows with samples hold the worst of 8 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 105 C).
+
+RESULTS_TABLE
+
+The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit cannot be simulated directly.
+
+Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog supply and ground |
+| inp, inn | input | 0.6 to 1.2 V common mode, ±40 mV | Kelvin taps of the shunt, inp on the rail side |
+| outp, outn | output | vdd/2 common mode, ±0.8 V differential | ADC sampling input |
+| ibias | input | 10 uA into the pin | reference current |
+| ph1, ph2, settle | input | vdd logic | from chop_clock |
+
+| chop_clock port | Direction | Use |
+|---|---|---|
+| clk | input | 16 MHz clock |
+| rst_n | input | asynchronous reset, low active, released through two flip-flops |
+| ph1 | output | high for counts 1 to 31 of every 64 in chopping, high in settle |
+| ph2 | output | high for counts 33 to 63 in chopping, high in settle |
+| settle | output | high in reset and for the first 64 clocks after it |
+
+While settle is high both phases are high, so the choppers join their pairs of nodes and the reset switches hold the virtual grounds at vcmi. Every capacitor then holds no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, then both are low for one clock, and ph1 rises on the next clock.
+
+rst_n must be held low until the core rail is stable, and pulsed low again after any change of the rail of more than about 50 mV. The input capacitors couple most of a rail step onto the virtual grounds, which return to vcmi only through the pseudo-resistors (about 0.8 GOhm and 11 pF, some 9 ms), and the input pair has no headroom for that at 1.62 V. One settle sequence of 4 us restores the operating point. The rail_move bench moves the rail from 0.6 to 1.2 V, pulses rst_n and checks the gain.
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| chopper | circuits/chopper.spice | four LVT transmission gates with local inverters, straight in ph1 and crossed in ph2, placed at the input and at the feedback |
+| cap_array | circuits/cap_array.spice | Cin of 20 units and Cfb of 1 unit a side, cap_mim_m3_1 units of 0.5 pF, top plates on the virtual grounds |
+| input_bias | circuits/input_bias.spice | replica-biased NMOS pseudo-resistors from each virtual ground to vcmi, and the reset switches |
+| input_pair | circuits/input_pair.spice | pfet_01v8 pair in its own n-well tied to the common source, with dummies |
+| ota | circuits/ota.spice | cascoded PMOS tail, NMOS first-stage loads with their own common mode, the output chopper, NMOS second stage with PMOS loads, Miller capacitors and zero resistors |
+| cmfb | circuits/cmfb.spice | continuous-time CMFB amplifier sensing the outputs through 4 MOhm and comparing with vdd/2 |
+| bias | circuits/bias.spice | NMOS mirror from the 10 uA reference, tail and cascode gates, the pseudo-resistor current, and vcmi from a replica of the pair and tail |
+| meiro_chop | circuits/meiro_chop.spice | the top level, instances only |
+| chop_clock | rtl/chop_clock.sv | divide-by-64 counter with one clock of dead time and the settle sequence |
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, idd_ua |
+| offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv |
+| noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
+| loop | benches/loop.spice | pm_diff_deg and pm_cm_deg in each held phase, with the operating point of its DC fixture |
+| startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv |
+| rail_move | benches/rail_move.spice, post benches/post_step.py | gain after a rail change and a new reset |
+| vg_dc | benches/vg_dc.spice | vg_diff_mv, r_path_gohm |
+| chopper_ron | benches/chopper_ron.spice | ron_ohm at 0.6, 0.9 and 1.2 V |
+
+The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line, and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks for 8 of every 16 clocks and is returned to vdd/2 between tracks (benches/environment.spice). The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps.
+
+The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
+
+CPU_TABLE
+
+## Set-up and use
+
+The project needs the sign-off command `signoff`, which judges every figure against the specification's locked rows in signoff/meiro_chop.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also uses ngspice 45 with vlnggen, Verilator, GNU make and Python 3 with numpy, all found on the machine, and installs pytest, scipy and matplotlib from PyPI (requirements.txt).
+
+On a fresh machine, these two commands do all of the set-up:
+
+```
+make step    # builds the divider's cosimulation library and runs the step bench at tt
+make test    # installs the Python packages and runs the tests of the measurement scripts
+```
+
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, runs `make test`, runs the sign-off of every configuration in signoff/ and prints signoff/pending.
