@@ -36,8 +36,8 @@ First review of the plan
      - The noise and loop decks carry a declared bench-only DC fixture: a noiseless resistor of
        about 20 times the vg path resistance across each Cfb, in series with vcmi - vdd/2.
      - ``noise.op_out_v``, ``noise.op_vg_mv``, ``loop.op_out_v`` and ``loop.op_vg_mv`` at every
-       corner and sample (limits 0.2 V and 50 mV), and one nominal tt run with and without the
-       fixture, recorded in the README.
+       corner and sample (limits 0.2 V and 50 mV). At tt with nominal devices the noise reads
+       14.453 nV/rtHz and the margins 88.27 and 105.05 degrees with and without the fixture.
    * - R3
      - About 2 pA of junction leakage at 105 C on each vg, through DC paths of 10 GOhm or more that
        differ by 35%, leaves about 10 mV at the OTA input and a ripple of about 1.2 V.

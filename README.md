@@ -20,7 +20,43 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 Figures come from `signoff run signoff/meiro_chop.toml`, which simulates the whole amplifier at transistor level with the clock divider in ngspice through d_cosim. Every figure below is from the schematic, since no block is drawn yet. Rows with samples hold the worst of 8 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 105 C).
 
-RESULTS_TABLE
+The table below is from `signoff run signoff/meiro_chop.toml` on commit eb1d451, run by .ci/run in a clean clone (all figures from the schematic).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 20.17 | 19.86 | 20.22 | met |
+| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 20.16 to 20.18 | 19.85 to 19.88 | 20.21 to 20.23 | met |
+| Residual input offset at 0.6, 0.9 and 1.2 V, 8 samples (offset) | at most 50 uV | worst of all corners 21.4 uV (ss_cold sample 1) | | | met |
+| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | worst of all corners 2.3 uV (ss_cold sample 5) | | | met |
+| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | worst of all corners 17.4 (ff_hot sample 4), least 13.9 | | | met |
+| Period-averaged settling to 1%, 8 samples (settling) | at most 20 us | 3.00 | 3.00 | 3.00 | met |
+| Supply current (supply_current) | at most 450 uA | 183 | 174 | 190 | met at tt, the others for information |
+| Phase margin, differential loop, 8 samples, both phases (phase_margin_diff) | at least 60 deg | worst 86.9 (ff_hot sample 5) | | | met |
+| Phase margin, CMFB loop, 8 samples, both phases (phase_margin_cm) | at least 45 deg | worst 102.9 (ff_hot sample 4) | | | met |
+| Start-up from the supply ramp (startup) | at most 100 us | worst 13.3 (ss_cold) | | | met |
+| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 9e-6 | | | met; by symmetry, nominal devices give no ripple |
+| Residual offset, stretch (offset_10uv) | at most 10 uV | worst 21.4 uV, 20 of 72 values above 10 | | | missed |
+| Dynamic range (dynamic_range), model agreement (model_agreement) | | | | | not built (the model) |
+| Logic bench and flow rows | | | | | not built |
+
+Rows of the project's own configuration:
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| chopper_ron, one chopper gate at 0.6, 0.9 and 1.2 V | at most 1000 Ohm | 746 Ohm at 0.9 V, ss_cold | met |
+| vg_equilibrium, vg_p - vg_n with junction leakage, 8 samples | at most 1 mV | 0.30 mV (ff_hot sample 4) | met |
+| vg_path_min, vg to vcmi path resistance, 8 samples | 0.3 to 3 GOhm | 0.66 to 0.93 GOhm | met |
+| noise and loop fixtures, operating point, 8 samples | at most 0.2 V and 50 mV | 0.032 V and 5.5 mV (ff_hot) | met |
+| release_vg, vg_p - vg_n left after release | at most 1 mV | 0.006 mV (ff_hot) | met |
+| release_out, outp - outn 10 ns before settle falls | at most 5 mV | under 1e-9 mV | met |
+| headroom, Vds beyond Vdsat of tail, cascode, pair and loads at ss_cold | at least 50 mV | 94 mV (cascode) | met |
+| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.92 (ss_cold) to 20.18 (ff_hot) | met |
+
+With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
+
+![Step response at tt](doc/step_tt.png)
+
+The plot (doc/plot_step.py, from the tt record of the same run) shows the output and its period averages around the step. The downward spikes every microsecond are the ADC's kickback, since its sampling capacitors return to vdd/2 between tracks. Each settles within about 100 ns.
 
 The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit cannot be simulated directly.
 
@@ -79,7 +115,20 @@ The transient benches drive the amplifier from a core rail through a 1 mOhm meta
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
 
-CPU_TABLE
+CPU time of one run of each bench at tt, nominal devices, measured with `signoff sim ... --samples 0` on the 8-core machine that runs CI:
+
+| Bench | CPU time (s) |
+|---|---|
+| step (86 us) | 42 |
+| offset (three runs of 78 us) | 93 |
+| startup (160 us) | 58 |
+| rail_move (116 us) | 48 |
+| noise | 1.7 |
+| loop | 2.0 |
+| vg_dc | 1.3 |
+| chopper_ron | 1.5 |
+
+A whole sign-off run (nine step runs and 27 offset runs at each corner, and the rest) took 563 s of wall time in CI on 8 cores, the planted fault included.
 
 ## Set-up and use
 

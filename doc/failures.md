@@ -16,7 +16,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 
 ## ota
 
-- Residual offset of 53 to 63 uV in two of eight tt samples, with the pair and the choppers clean. The second stage's own offset reaches the input divided by the first-stage gain, about 100, and the PMOS loads of w 4 and l 1.5 left up to 6.2 mV at the driver gates. The loads (and the CMFB diodes that they mirror) went to w 16 and l 6, and the drivers and first-stage loads to w 8 and l 16 at the same ratio, which leaves at most 18.7 uV over the three corners with 8 samples.
+- Residual offset of 53 to 63 uV in two of eight tt samples, with the pair and the choppers clean. The second stage's own offset reaches the input divided by the first-stage gain, about 100, and the PMOS loads of w 4 and l 1.5 left up to 6.2 mV at the driver gates. The loads (and the CMFB diodes that they mirror) went to w 16 and l 6, and the drivers and first-stage loads to w 8 and l 16 at the same ratio, which leaves at most 21.4 uV over the three corners with 8 samples in the sign-off run.
 
 ## bias
 
