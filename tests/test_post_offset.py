@@ -81,27 +81,19 @@ def spoil(folder, name, column, values):
     synthetic.write_record(folder / f"offset_{name}.dat", record)
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_stuck_output_fails(signoff_dir, name):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
-    spoil(signoff_dir, name, "vout", lambda time: np.zeros_like(time))
-    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: closing step gives a gain of 0"):
-        post_offset.main()
+SPOILS = [
+    ("vout", lambda time: np.zeros_like(time), "closing step gives a gain of 0"),
+    ("settle", lambda time: np.full_like(time, synthetic.VDD), "settle never falls"),
+    ("ph1", lambda time: np.full_like(time, synthetic.VDD), "fewer than three"),
+]
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_settle_never_released_fails(signoff_dir, name):
+@pytest.mark.parametrize("column, values, message", SPOILS, ids=["stuck_output", "settle_held", "ph1_stuck"])
+def test_spoiled_run_fails(signoff_dir, name, column, values, message):
     write_runs(signoff_dir, (0.0, 0.0, 0.0))
-    spoil(signoff_dir, name, "settle", lambda time: np.full_like(time, synthetic.VDD))
-    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: settle never falls"):
-        post_offset.main()
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_ph1_not_toggling_fails(signoff_dir, name):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
-    spoil(signoff_dir, name, "ph1", lambda time: np.full_like(time, synthetic.VDD))
-    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: fewer than three"):
+    spoil(signoff_dir, name, column, values)
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: {message}"):
         post_offset.main()
 
 
