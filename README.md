@@ -18,9 +18,7 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-Figures come from `signoff run signoff/meiro_chop.toml`, which simulates the whole amplifier at transistor level with the clock divider in ngspice through d_cosim. Every figure below is from the schematic, since no block is drawn yet. Rows with samples hold the worst of 8 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 105 C).
-
-The table below is from `signoff run signoff/meiro_chop.toml` on commit eb1d451, run by .ci/run in a clean clone (all figures from the schematic).
+The figures below come from `signoff run signoff/meiro_chop.toml` on commit 31ad587, run by .ci/run in a clean clone. It simulates the whole amplifier at transistor level with the clock divider in ngspice through d_cosim. Every figure is from the schematic, since no block is drawn yet. Rows with samples hold the worst of 8 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 105 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -128,7 +126,7 @@ CPU time of one run of each bench at tt, nominal devices, measured with `signoff
 | vg_dc | 1.3 |
 | chopper_ron | 1.5 |
 
-A whole sign-off run (nine step runs and 27 offset runs at each corner, and the rest) took 563 s of wall time in CI on 8 cores, the planted fault included.
+A whole sign-off run (at each corner nine step runs and eight offset runs of three transients, and the rest) took 534 s of wall time in CI on 8 cores, the planted fault included.
 
 ## Set-up and use
 
@@ -141,4 +139,4 @@ make step    # builds the divider's cosimulation library and runs the step bench
 make test    # installs the Python packages and runs the tests of the measurement scripts
 ```
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, runs `make test`, runs the sign-off of every configuration in signoff/ and prints signoff/pending.
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`.
