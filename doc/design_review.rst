@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification by reviewers who had no part in it. Each fault below was
 worked with numbers at its failing case. The fixes are in the design, and the last column names the
 bench, row or test that shows each one. Rows of the project's own configuration are named as
-``bench.figure``.
+``bench.figure``. Every figure here is from the schematic, in the sign-off run or in the scratch run
+that is named beside it.
 
 First review of the plan
 ------------------------
