@@ -1,6 +1,11 @@
 NGSPICE ?= ngspice
 PYTHON ?= python3
 
+# the system python3 of a fresh machine is externally managed, so pytest, scipy
+# and matplotlib go into a virtual environment that also sees its numpy
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+
 COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
@@ -22,14 +27,19 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	test -f $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 step: build
 	signoff sim signoff/meiro_chop.toml step --corner tt
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(COSIM_DIR) $(COSIM_LIB)
