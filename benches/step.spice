@@ -5,7 +5,7 @@ meiro-chop 20 mV step through the shunt at 0.9 V common mode
 .include circuits/meiro_chop.spice
 
 * step a quarter period after the ph1 edge that ends the baseline
-.param vcm=0.9 tstep=54.2u tend=86u
+.param vcm=0.9 iamp=20 tstep=54.2u tend=86u
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ iref vdd ibias 10u
 
 * core rail, shunt and load current
 vrail rail 0 {vcm}
-iload load 0 pwl(0 0 {tstep} 0 {tstep+100n} 20)
+iload load 0 pwl(0 0 {tstep} 0 {tstep+100n} {iamp})
 xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 
 * 16 mhz clock, reset and divider
