@@ -1,14 +1,18 @@
 * bench environment: core rail shunt, sense lines and adc sampling inputs
 
-.subckt shunt_taps rail load inp inn tap_p tap_n vss
+.subckt shunt_taps rail load inp inn tap_p tap_n vss params: line_p=1550 line_n=1550
 * 1 mohm of metal4, 46 squares wide
 rshunt rail load sky130_fd_pr__res_generic_m4 w=460 l=10
 rtap_p rail tap_p sky130_fd_pr__res_generic_m4 w=10 l=1
 rtap_n load tap_n sky130_fd_pr__res_generic_m4 w=10 l=1
 
-* sense lines, 200 ohm and 0.5 pf each
-rline_p tap_p inp sky130_fd_pr__res_generic_m1 w=0.14 l=224
-rline_n tap_n inn sky130_fd_pr__res_generic_m1 w=0.14 l=224
+* sense lines, 200 ohm at tt and 0.5 pf each
+* 1 um of metal1 keeps the width bias small: 1550 um reads 200 ohm at tt, 217 at ss_cold, 296 at ss_hot
+* and 206 at ff_hot, where the minimum width spread from 233 to 527 ohm. 7750 um is 1 kohm at tt.
+vsense_p tap_p line_in_p 0
+vsense_n tap_n line_in_n 0
+rline_p line_in_p inp sky130_fd_pr__res_generic_m1 w=1 l={line_p}
+rline_n line_in_n inn sky130_fd_pr__res_generic_m1 w=1 l={line_n}
 xcline_p inp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends shunt_taps

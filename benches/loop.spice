@@ -15,8 +15,8 @@ vhalf vhalf 0 {vdd/2}
 
 * sense lines from the 0.9 v common mode, 200 ohm and 0.5 pf each
 vcm cm 0 0.9
-rline_p cm inp sky130_fd_pr__res_generic_m1 w=0.14 l=224
-rline_n cm inn sky130_fd_pr__res_generic_m1 w=0.14 l=224
+rline_p cm inp sky130_fd_pr__res_generic_m1 w=1 l=1550
+rline_n cm inn sky130_fd_pr__res_generic_m1 w=1 l=1550
 xcline_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 

@@ -10,6 +10,12 @@ MIN_ROWS = 10
 
 TRANSIENT_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track", "idd")
 STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup")
+MARGIN_COLUMNS = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
+STEP_COLUMNS = TRANSIENT_COLUMNS + ("iin_p", "iin_n", "itail") + MARGIN_COLUMNS
+
+# the pair's common source follows the lower gate for some 0.5 us after each chopper edge
+EDGE_BEFORE = 100e-9
+EDGE_AFTER = 600e-9
 
 
 class MeasureError(Exception):
@@ -91,6 +97,25 @@ def crossings(time, values, level, direction):
 
 def rising_edges(time, values):
     return crossings(time, values, threshold(values), "rise")
+
+
+def away_from_edges(time, ph1, windows):
+    """Samples inside the windows, leaving out EDGE_BEFORE and EDGE_AFTER around each ph1 edge.
+
+    ph2 falls one clock before ph1 rises and rises one clock after ph1 falls, so its edges are left
+    out too. Every window must keep some samples."""
+    level = threshold(ph1)
+    edges = np.concatenate((crossings(time, ph1, level, "rise"), crossings(time, ph1, level, "fall")))
+    clear = np.ones(len(time), dtype=bool)
+    for edge in edges:
+        clear &= ~((time > edge - EDGE_BEFORE) & (time < edge + EDGE_AFTER))
+    keep = np.zeros(len(time), dtype=bool)
+    for start, stop in windows:
+        inside = clear & (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no samples away from the chopper edges from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+        keep |= inside
+    return keep
 
 
 def settle_release(time, settle):

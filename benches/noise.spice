@@ -18,8 +18,8 @@ vhalf vhalf 0 {vdd/2}
 * vin in the p line is the input that .noise refers to
 vcm cm 0 0.9
 vin cm inp_s dc 0 ac 1
-rline_p inp_s inp sky130_fd_pr__res_generic_m1 w=0.14 l=224
-rline_n cm inn sky130_fd_pr__res_generic_m1 w=0.14 l=224
+rline_p inp_s inp sky130_fd_pr__res_generic_m1 w=1 l=1550
+rline_n cm inn sky130_fd_pr__res_generic_m1 w=1 l=1550
 xcline_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 

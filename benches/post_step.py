@@ -4,7 +4,7 @@ import measure
 
 
 def main():
-    record = measure.read_record(measure.record_path("step.dat"))
+    record = measure.read_record(measure.record_path("step.dat"), measure.STEP_COLUMNS)
     time = record["time"]
 
     release = measure.settle_release(time, record["settle"])
@@ -32,10 +32,19 @@ def main():
         raise measure.MeasureError("no output samples left for the ripple")
     ripple = np.ptp(record["vout"][keep])
 
+    # first-stage margins over the baseline and the settled periods after the step
+    windows = [(step.baseline[0, 0], step.baseline[-1, 1]), (step.final[0, 0], step.final[-1, 1])]
+    clear = measure.away_from_edges(time, record["ph1"], windows)
+
     measure.report("gain", step.gain)
     measure.report("settle_us", (settled - step.time) * 1e6)
     measure.report("ripple_mv", ripple * 1e3)
     measure.report("idd_ua", measure.span_mean(time, record["idd"], step.baseline) * 1e6)
+    measure.report("tail_ua", measure.span_mean(time, record["itail"], step.final) * 1e6)
+    for column in measure.MARGIN_COLUMNS:
+        measure.report("headroom_mv", float(np.min(record[column][clear])) * 1e3)
+    measure.report("iin_p_na", measure.span_mean(time, record["iin_p"], step.final) * 1e9)
+    measure.report("iin_n_na", measure.span_mean(time, record["iin_n"], step.final) * 1e9)
 
 
 if __name__ == "__main__":

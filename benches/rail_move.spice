@@ -35,13 +35,32 @@ xadc_n outn track track_b vref vdd 0 adc_input
 .tran 5n {tend} 0 10n
 
 .control
-save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd)
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd) i(v.xshunt.vsense_p) i(v.xshunt.vsense_n)
+save @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xota.xcas1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xota.xcas1.msky130_fd_pr__pfet_01v8[vdsat]
+save v(xdut.cs) v(xdut.d_p) v(xdut.d_n) @m.xdut.xbias.xrep_pair1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xota.xload_p1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xota.xload_p1.msky130_fd_pr__nfet_01v8[vdsat]
 run
+
 set wr_singlescale
 set wr_vecnames
 let vtap = v(tap_p) - v(tap_n)
 let vout = v(outp) - v(outn)
 let idd = i(vidd)
-wrdata step.dat vtap vout ph1 settle track idd
+let iin_p = i(v.xshunt.vsense_p)
+let iin_n = i(v.xshunt.vsense_n)
+
+* first-stage margins, vds beyond vdsat, and the tail current of four units
+let itail = 4 * abs(@m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id])
+let margin_tail = abs(@m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cascode = abs(@m.xdut.xota.xcas1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.xcas1.msky130_fd_pr__pfet_01v8[vdsat])
+* the pair is drawn and its devices lose their names after extraction, so its vdsat is read from the
+* bias replica, which runs at the same current density
+let pair_vdsat = abs(@m.xdut.xbias.xrep_pair1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_pair_p = v(xdut.cs) - v(xdut.d_p) - pair_vdsat
+let margin_pair_n = v(xdut.cs) - v(xdut.d_n) - pair_vdsat
+let margin_load = abs(@m.xdut.xota.xload_p1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xload_p1.msky130_fd_pr__nfet_01v8[vdsat])
+wrdata step.dat vtap vout ph1 settle track idd iin_p iin_n itail margin_tail margin_cascode margin_pair_p margin_pair_n margin_load
 .endc
 .end

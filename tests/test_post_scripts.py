@@ -4,6 +4,7 @@ import sys
 
 import pytest
 
+import measure
 from cases import synthetic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,8 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def write_all(folder):
     record, _ = synthetic.step_record()
-    synthetic.write_record(folder / "step.dat", record, ["time", "vtap", "vout", "ph1", "settle", "track", "idd"])
-    for name in ("0p6", "0p9", "1p2"):
+    synthetic.write_record(folder / "step.dat", record, list(measure.STEP_COLUMNS))
+    for name in ("0p6", "0p9", "1p2", "lines"):
         record, _ = synthetic.offset_record(10e-6)
         synthetic.write_record(folder / f"offset_{name}.dat", record)
     record, _ = synthetic.startup_record()
@@ -26,8 +27,10 @@ def run(script, folder):
 
 
 @pytest.mark.parametrize("script, names", [
-    ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua"]),
+    ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua", "tail_ua"] + ["headroom_mv"] * 5
+     + ["iin_p_na", "iin_n_na"]),
     ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"]),
+    ("post_unequal_lines.py", ["vos_uv"]),
     ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv"]),
 ])
 def test_script_prints_figures(tmp_path, script, names):
@@ -43,6 +46,7 @@ def test_script_prints_figures(tmp_path, script, names):
 @pytest.mark.parametrize("script, record", [
     ("post_step.py", "step.dat"),
     ("post_offset.py", "offset_0p9.dat"),
+    ("post_unequal_lines.py", "offset_lines.dat"),
     ("post_startup.py", "startup.dat"),
 ])
 @pytest.mark.parametrize("damage", ["missing", "garbled", "truncated"])

@@ -5,7 +5,7 @@ import measure
 import post_step
 from cases import synthetic
 
-COLUMNS = list(measure.TRANSIENT_COLUMNS)
+COLUMNS = list(measure.STEP_COLUMNS)
 PERIOD = synthetic.PERIOD
 
 
@@ -147,6 +147,58 @@ def test_idd_is_the_baseline_mean(tmp_path, run_post):
     assert run_post(post_step)["idd_ua"] == [pytest.approx(105.0, abs=1e-3)]
 
 
+# first-stage margins and input current
+
+def test_margins_known_answer(tmp_path, run_post):
+    record, _ = synthetic.step_record()
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["headroom_mv"] == pytest.approx([90.0, 100.0, 70.0, 72.0, 500.0], abs=1e-6)
+    assert figures["tail_ua"] == [pytest.approx(40.0, abs=1e-6)]
+
+
+@pytest.mark.parametrize("column, index", [("margin_pair_p", 2), ("margin_pair_n", 3), ("margin_tail", 0)])
+def test_margin_dip_lands_in_its_own_figure(tmp_path, run_post, column, index):
+    record, _ = synthetic.step_record()
+    edges = rises(record)
+    start = edges[-2] + 1e-6
+    add_over(record, start, start + 50e-9, column, -0.06)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)["headroom_mv"]
+    expected = [90.0, 100.0, 70.0, 72.0, 500.0]
+    expected[index] -= 60.0
+    assert figures == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay, counted", [(-200e-9, True), (-50e-9, False), (300e-9, False), (700e-9, True)])
+def test_margins_leave_out_chopper_edges(tmp_path, run_post, delay, counted):
+    """A dip just before or after a ph1 fall in the settled periods, in the baseline and after the step."""
+    record, midpoint = synthetic.step_record()
+    edges = rises(record)
+    half = 32 * synthetic.CLOCK
+    for fall in (edges[-2] + half, midpoint - PERIOD / 4 - PERIOD + half):
+        add_over(record, fall + delay - 10e-9, fall + delay + 10e-9, "margin_pair_p", -0.03)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["headroom_mv"][2] == pytest.approx(40.0 if counted else 70.0, abs=1e-6)
+
+
+def test_margins_skip_the_step_transient(tmp_path, run_post):
+    record, midpoint = synthetic.step_record()
+    add_over(record, midpoint + 2e-6, midpoint + 2.1e-6, "margin_cascode", -0.08)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["headroom_mv"][1] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_input_current_after_the_step(tmp_path, run_post):
+    record, midpoint = synthetic.step_record(iin=(20e-9, -30e-9))
+    add_over(record, midpoint, record["time"][-1] + 1, "iin_p", 80e-9)
+    add_over(record, midpoint, record["time"][-1] + 1, "iin_n", -70e-9)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["iin_p_na"] == [pytest.approx(100.0, abs=1e-6)]
+    assert figures["iin_n_na"] == [pytest.approx(-100.0, abs=1e-6)]
+
+
 # refusals
 
 def refused(tmp_path, record, message, columns=COLUMNS):
@@ -164,6 +216,12 @@ def signoff_dir(monkeypatch, tmp_path):
 def test_without_tap_data_fails(signoff_dir):
     record, _ = synthetic.step_record()
     refused(signoff_dir, record, "missing column vtap", [name for name in COLUMNS if name != "vtap"])
+
+
+@pytest.mark.parametrize("column", ["margin_load", "iin_n", "itail"])
+def test_without_margin_or_current_fails(signoff_dir, column):
+    record, _ = synthetic.step_record()
+    refused(signoff_dir, record, f"missing column {column}", [name for name in COLUMNS if name != column])
 
 
 def test_settle_never_falls(signoff_dir):

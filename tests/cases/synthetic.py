@@ -9,6 +9,8 @@ PERIOD = 64 * CLOCK
 TRACK_PERIOD = 16 * CLOCK
 RELEASE = 5.0745e-6
 
+MARGIN_NAMES = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
+
 # track rises fall clear of the ripple peaks, 0.5 us before each
 TRACK_OFFSET = 0.7e-6
 
@@ -95,7 +97,8 @@ def exponential_step(time, start, delta, tau):
 
 def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, tap_step=21.05e-3,
                 out_before=2e-3, out_step=0.421, tau=1e-6, ripple=5e-3, spike=50e-3,
-                idd=210e-6, idd_swing=20e-6, clocks=64, seed=1):
+                idd=210e-6, idd_swing=20e-6, clocks=64, margins=(0.09, 0.1, 0.07, 0.072, 0.5),
+                iin=(100e-9, -100e-9), itail=40e-6, seed=1):
     """A transient record with a tap step (step bench and offset bench layout).
 
     The tap ramps over 100 ns from step_at, so its midpoint, which the
@@ -126,7 +129,12 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
         "settle": evaluate(time, settle_pts),
         "track": track,
         "idd": idd + idd_swing * (2 * track / VDD - 1),
+        "iin_p": np.full_like(time, iin[0]),
+        "iin_n": np.full_like(time, iin[1]),
+        "itail": np.full_like(time, itail),
     }
+    for name, margin in zip(MARGIN_NAMES, margins):
+        record[name] = np.full_like(time, margin)
     return record, midpoint
 
 
