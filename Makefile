@@ -10,9 +10,9 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step test clean
+.PHONY: all build layout setup step test clean
 
-all: build
+all: build layout
 
 build: $(COSIM_LIB)
 
@@ -26,6 +26,18 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		|| { tail -n 40 vlnggen.log; exit 1; }
 	test -f $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+# drawn cells, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+LAYOUT_CELLS := input_pair
+
+layout: $(addprefix $(LAYOUT_DIR)/,$(addsuffix .mag,$(LAYOUT_CELLS)))
+
+$(LAYOUT_DIR)/%.mag: layout/%.tcl
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 || { tail -n 40 $*.log; exit 1; }
+	grep -q "^drc errors: 0$$" $(LAYOUT_DIR)/$*.log || { tail -n 40 $(LAYOUT_DIR)/$*.log; exit 1; }
 
 setup: $(VENV)/installed
 
@@ -42,4 +54,4 @@ test: setup
 	$(VENV_PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB)
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(LAYOUT_DIR)
