@@ -10,7 +10,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step test clean
+.PHONY: all build setup step test layout clean
 
 all: build
 
@@ -26,6 +26,19 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		|| { tail -n 40 vlnggen.log; exit 1; }
 	test -f $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := cap_array
+
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+# magic waits at its prompt after a script error, so it reads /dev/null
+build/layout/cap_array.gds: layout/cap_array.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/cap_array.tcl < /dev/null > build/layout/cap_array.log 2>&1 \
+		|| { tail -n 40 build/layout/cap_array.log; exit 1; }
+	test -f $@ || { tail -n 40 build/layout/cap_array.log; exit 1; }
 
 setup: $(VENV)/installed
 

@@ -52,16 +52,4 @@ xcin_n20 vg_n cin_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcfb_p vg_p fb_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcfb_n vg_n fb_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* estimated wire loads
-* each met3 bottom plate is 15.94 um square (0.14 um beyond capm), 12.37 aF/um2 and 41 aF/um
-* to substrate from the kit's extraction rules, 5.8 fF a unit, plus about 250 um of met2
-* feed at 81 aF/um (20 fF) on each side
-cwire_cin_p cin_p vss 136f
-cwire_cin_n cin_n vss 136f
-cwire_fb_p fb_p vss 26f
-cwire_fb_n fb_n vss 26f
-* vg runs on met4 across the array and out to the input pair, about 400 um at 76 aF/um
-cwire_vg_p vg_p vss 30f
-cwire_vg_n vg_n vss 30f
-
 .ends cap_array
