@@ -128,6 +128,29 @@ CPU time of one run of each bench at tt, nominal devices, measured with `signoff
 
 A whole sign-off run (at each corner nine step runs and eight offset runs of three transients, and the rest) took 534 s of wall time in CI on 8 cores, the planted fault included.
 
+## Layout
+
+Drawn cells are built by Magic Tcl scripts in layout/ from the kit's device generators (`make layout`, which writes GDS and .mag files under build/layout). The main configuration simulates each drawn cell from its extracted netlist, and each drawn cell has its own configuration of kind analog with DRC, LVS and one row on the cell alone.
+
+| Cell | Script | Configuration | Row |
+|---|---|---|---|
+| cap_array | layout/cap_array.tcl | signoff/cap_array.toml | Cin/Cfb of each side, 19.94 to 20.06 (20 within 0.3%), 8 samples at tt, ss_hot and ff_hot (benches/cap_ratio.spice) |
+
+The cap_array is a grid of 5 rows and 9 columns of 15.66 um MIM units inside a ring of dummy units, 28,200 um2 in all. The Cin_p and Cin_n units take alternate pairs of columns (P N N P, then N P P N), and the centre column holds Cfb_p above the middle and Cfb_n below it, between dummies. Both sides therefore have their centroid at the centre of the array. The n units are turned by 180 degrees, so the n side with its wiring is the point image of the p side and both virtual grounds see the same wiring. Each column joins its top plates and its bottom plates on metal4, the top plates of each side reach a metal5 bus next to the array (north for p, south for n) and the bottom plates a metal5 bus outside it. The feedback bottom plates leave under the array on metal2, which the bottom plates shield from the virtual grounds. Every dummy has both plates on vss.
+
+| Port | Layer | Place |
+|---|---|---|
+| vg_p, cin_p | metal5 | east and west ends of the north buses |
+| vg_n, cin_n | metal5 | west and east ends of the south buses |
+| fb_p, fb_n | metal2 | north and south edges, centre column |
+| vss | metal4 | south-west corner of the dummy ring |
+
+Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml`, and the p and n sides agree within 0.08% in every sample. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
+
+![cap_array layout](doc/layout_cap_array.png)
+
+The picture is drawn by doc/plot_layout.py from the GDS that `make layout` writes. It shows metal2 to metal5 and the MIM layer.
+
 ## Set-up and use
 
 The project needs the sign-off command `signoff`, which judges every figure against the specification's locked rows in signoff/meiro_chop.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also uses ngspice 45 with vlnggen, Verilator, GNU make and Python 3 with numpy, all found on the machine, and installs pytest, scipy and matplotlib from PyPI (requirements.txt).
