@@ -28,17 +28,17 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	mv $(COSIM_DIR)/.so $@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := cap_array
+LAYOUT_CELLS := cap_array chopper
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 # magic waits at its prompt after a script error, so it reads /dev/null
-build/layout/cap_array.gds: layout/cap_array.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/cap_array.tcl < /dev/null > build/layout/cap_array.log 2>&1 \
-		|| { tail -n 40 build/layout/cap_array.log; exit 1; }
-	test -f $@ || { tail -n 40 build/layout/cap_array.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -n 40 build/layout/$*.log; exit 1; }
+	test -f $@ || { tail -n 40 build/layout/$*.log; exit 1; }
 
 setup: $(VENV)/installed
 
