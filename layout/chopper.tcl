@@ -6,12 +6,12 @@ cd build/layout
 file delete {*}[glob -nocomplain chopper*.mag]
 
 # devices, one finger each with its own guard ring
-# the gates of 6 um nfets and pfets are split into fingers of 6 um, which LVS merges
+# the transmission gates are split into fingers of 6 um and each inverter into two halves, which LVS merges
 set devices {
     n   sky130_fd_pr__nfet_01v8_lvt {w 6 l 0.15 nf 1 topc 0 botc 1}
     p   sky130_fd_pr__pfet_01v8_lvt {w 6 l 0.35 nf 1 topc 1 botc 0}
-    ni  sky130_fd_pr__nfet_01v8     {w 1.5 l 0.15 nf 1 topc 0 botc 1}
-    pi  sky130_fd_pr__pfet_01v8     {w 3 l 0.15 nf 1 topc 1 botc 0}
+    ni  sky130_fd_pr__nfet_01v8     {w 0.75 l 0.15 nf 1 topc 0 botc 1}
+    pi  sky130_fd_pr__pfet_01v8     {w 1.5 l 0.15 nf 1 topc 1 botc 0}
 }
 foreach {kind device parameters} $devices {
     foreach {variant extra} {"" {} _left {viagl 100} _right {viagr 100}} {
@@ -23,10 +23,10 @@ foreach {kind device parameters} $devices {
 
 # ring half widths and heights, strip centres, and the ends of the strips and gate pads
 array set half_width {n 0.875 p 0.975 ni 0.875 pi 0.875}
-array set half_height {n 3.715 p 3.74 ni 1.465 pi 2.24}
+array set half_height {n 3.715 p 3.74 ni 1.09 pi 1.49}
 array set strip_x {n 0.22 p 0.32 ni 0.22 pi 0.22}
-array set strip_end {n 3.155 p -3.18 ni 0.905 pi -1.68}
-array set gate_end {n -3.235 p 3.255 ni -0.985 pi 1.755}
+array set strip_end {n 3.155 p -3.18 ni 0.53 pi -0.93}
+array set gate_end {n -3.235 p 3.255 ni -0.61 pi 1.005}
 set ring_gap 0.3
 
 proc um {value} { return [format %.3fum $value] }
@@ -39,9 +39,11 @@ proc rect {layer x1 y1 x2 y2} {
 
 # rows
 # nmos below with gates down and strips up, pmos above with gates up and strips down; each row is
-# mirrored about x = 0, so the b and yb halves are the images of the a and ya halves
+# mirrored about x = 0, so the b and yb halves are the images of the a and ya halves. Half of each
+# inverter sits at either end, so the phase wiring couples alike into both halves.
 set n_row {
     ni vss ph1b ph1 left
+    ni vss ph2b ph2 left
     n vss vss vss dummy_left
     n a ya ph1 {} n a ya ph1 {}
     n a yb ph2 {} n a yb ph2 {}
@@ -49,9 +51,11 @@ set n_row {
     n yb b ph1 {} n yb b ph1 {}
     n vss vss vss dummy_right
     ni ph2b vss ph2 right
+    ni ph1b vss ph1 right
 }
 set p_row {
     pi vdd ph1b ph1 left
+    pi vdd ph2b ph2 left
     p vdd vdd vdd dummy_left
     p a ya ph1b {} p a ya ph1b {} p a ya ph1b {} p a ya ph1b {}
     p a yb ph2b {} p a yb ph2b {} p a yb ph2b {} p a yb ph2b {}
@@ -59,18 +63,20 @@ set p_row {
     p yb b ph1b {} p yb b ph1b {} p yb b ph1b {} p yb b ph1b {}
     p vdd vdd vdd dummy_right
     pi ph2b vdd ph2 right
+    pi ph1b vdd ph1 right
 }
 
 # channel buses: the nmos strips land on the lower set, the pmos strips on the upper one,
-# so strips of the two rows never meet
-set n_bus {a 4.3 ya 5.1 yb 5.9 b 6.7}
-set p_bus {a 8.0 ya 8.8 yb 9.6 b 10.4}
-set inverter_bus 7.35
+# so strips of the two rows never meet. a and b share a track, each in its own half, and the
+# inverter outputs stay at the ends, so that every phase line sees a and b alike.
+set n_bus {ya 4.3 yb 5.1 a 5.9 b 5.9}
+set p_bus {a 8.8 b 8.8 ya 9.6 yb 10.4}
+set inverter_bus {ph1b 7.35 ph2b 8.05}
 set n_center 0.0
-set p_center 14.7
+set p_center 15.5
 set n_gate_bus {ph1 -4.3 ph2 -5.0}
 set p_gate_bus [list ph1b [expr {$p_center + 4.3}] ph2b [expr {$p_center + 5.0}]]
-set inverter_gate_bus [expr {$p_center + 5.7}]
+set inverter_gate_bus [list ph1 [expr {$p_center + 5.7}] ph2 [expr {$p_center + 6.4}]]
 
 load chopper
 
@@ -131,6 +137,7 @@ proc strip {x y_from y_to} {
 set bus_span [dict create]
 proc extend {net y x} {
     set key "$net $y"
+    if {$net in {ph1b ph2b} && $y < $::p_center} { lappend key [expr {$x < 0 ? "left" : "right"}] }
     if {[dict exists $::bus_span $key]} {
         lassign [dict get $::bus_span $key] low high
         dict set ::bus_span $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -157,14 +164,14 @@ foreach {devices buses gate_buses side} [list $n_devices $n_bus $n_gate_bus 1 $p
                 rect metal1 [expr {$x + $ring}] [expr {$y - 0.15}] [expr {$x + $offset}] [expr {$y + 0.15}]
                 continue
             }
-            set bus_y [expr {[dict exists $buses $net] ? [dict get $buses $net] : $inverter_bus}]
+            set bus_y [dict get [expr {[dict exists $buses $net] ? $buses : $inverter_bus}] $net]
             strip [expr {$x + $offset}] [expr {$y + $strip_end($kind)}] $bus_y
             extend $net $bus_y [expr {$x + $offset}]
         }
         if {[dict exists $gate_buses $gate]} {
             set gate_y [dict get $gate_buses $gate]
         } else {
-            set gate_y $inverter_gate_bus
+            set gate_y [dict get $inverter_gate_bus $gate]
         }
         strip $x [expr {$y + $gate_end($kind)}] $gate_y
         extend $gate $gate_y $x
@@ -186,11 +193,14 @@ proc spine {net x y_from y_to} {
     extend $net $y_to $x
 }
 set left_x [expr {[lindex $p_devices 0 5] - 1.5}]
-set right_x [expr {-$left_x}]
-spine ph1 $left_x [dict get $n_gate_bus ph1] $inverter_gate_bus
-spine ph1b [expr {$left_x - 1.0}] $inverter_bus [dict get $p_gate_bus ph1b]
-spine ph2 $right_x [dict get $n_gate_bus ph2] $inverter_gate_bus
-spine ph2b [expr {$right_x + 1.0}] $inverter_bus [dict get $p_gate_bus ph2b]
+foreach side {-1 1} {
+    foreach net {ph1 ph2} step {0 1} {
+        spine $net [expr {$side * ($left_x - $step)}] [dict get $n_gate_bus $net] [dict get $inverter_gate_bus $net]
+    }
+    foreach net {ph1b ph2b} step {2 3} {
+        spine $net [expr {$side * ($left_x - $step)}] [dict get $inverter_bus $net] [dict get $p_gate_bus $net]
+    }
+}
 
 # the two bus sets of each of a, b, ya and yb joined on m3 beyond the pmos row
 set join_x [expr {[lindex $p_devices 2 5] - 1.3}]
@@ -222,8 +232,8 @@ foreach net {ph1 ph2} {
     lassign [dict get $bus_span "$net $y"] low high
     port_label $net metal2 [expr {$net eq "ph1" ? $low : $high}] $y [incr index]
 }
-port_label vdd metal1 [lindex $p_devices 1 5] [lindex $p_devices 1 6] [incr index]
-port_label vss metal1 [lindex $n_devices 1 5] [lindex $n_devices 1 6] [incr index]
+port_label vdd metal1 [lindex $p_devices 2 5] [lindex $p_devices 2 6] [incr index]
+port_label vss metal1 [lindex $n_devices 2 5] [lindex $n_devices 2 6] [incr index]
 
 save chopper
 gds write chopper.gds
