@@ -86,8 +86,8 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 | Cell | File | Contents |
 |---|---|---|
-| chopper | circuits/chopper.spice | four LVT transmission gates with local inverters, straight in ph1 and crossed in ph2, placed at the input and at the feedback |
-| cap_array | circuits/cap_array.spice | Cin of 20 units and Cfb of 1 unit a side, cap_mim_m3_1 units of 0.5 pF, top plates on the virtual grounds |
+| chopper | circuits/chopper.spice, layout/chopper.tcl | four LVT transmission gates with local inverters, straight in ph1 and crossed in ph2, placed at the input and at the feedback |
+| cap_array | circuits/cap_array.spice, layout/cap_array.tcl | Cin of 20 units and Cfb of 1 unit a side, cap_mim_m3_1 units of 0.5 pF, top plates on the virtual grounds |
 | input_bias | circuits/input_bias.spice | replica-biased NMOS pseudo-resistors from each virtual ground to vcmi, and the reset switches |
 | input_pair | circuits/input_pair.spice | pfet_01v8 pair in its own n-well tied to the common source, with dummies |
 | ota | circuits/ota.spice | cascoded PMOS tail, NMOS first-stage loads with their own common mode, the output chopper, NMOS second stage with PMOS loads, Miller capacitors and zero resistors |
@@ -108,6 +108,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | rail_move | benches/rail_move.spice, post benches/post_step.py | gain after a rail change and a new reset |
 | vg_dc | benches/vg_dc.spice | vg_diff_mv, r_path_gohm |
 | chopper_ron | benches/chopper_ron.spice | ron_ohm at 0.6, 0.9 and 1.2 V |
+| cap_ratio | benches/cap_ratio.spice | ratio of each side, side_mismatch_pct, and the four capacitances in pF |
 
 The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line, and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks for 8 of every 16 clocks and is returned to vdd/2 between tracks (benches/environment.spice). The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps.
 
@@ -135,6 +136,7 @@ Drawn cells are built by Magic Tcl scripts in layout/ from the kit's device gene
 | Cell | Script | Configuration | Row |
 |---|---|---|---|
 | cap_array | layout/cap_array.tcl | signoff/cap_array.toml | Cin/Cfb of each side, 19.94 to 20.06 (20 within 0.3%), 8 samples at tt, ss_hot and ff_hot (benches/cap_ratio.spice) |
+| chopper | layout/chopper.tcl | signoff/chopper.toml | on-resistance of one gate at 0.6, 0.9 and 1.2 V, at most 1000 Ohm, at tt, ss_hot and ff_hot (benches/chopper_ron.spice) |
 
 The cap_array is a grid of 5 rows and 9 columns of 15.66 um MIM units inside a ring of dummy units, 28,200 um2 in all. The Cin_p and Cin_n units take alternate pairs of columns (P N N P, then N P P N), and the centre column holds Cfb_p above the middle and Cfb_n below it, between dummies. Both sides therefore have their centroid at the centre of the array. The n units are turned by 180 degrees, so the n side with its wiring is the point image of the p side and both virtual grounds see the same wiring. Each column joins its top plates and its bottom plates on metal4, the top plates of each side reach a metal5 bus next to the array (north for p, south for n) and the bottom plates a metal5 bus outside it. The feedback bottom plates leave under the array on metal2, which the bottom plates shield from the virtual grounds. Every dummy has both plates on vss.
 
@@ -149,7 +151,11 @@ Magic's extraction rules for the kit add about 22 fF between the plates of every
 
 ![cap_array layout](doc/layout_cap_array.png)
 
-The picture is drawn by doc/plot_layout.py from the GDS that `make layout` writes. It shows metal2 to metal5 and the MIM layer.
+The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the extracted netlist the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml`.
+
+![chopper layout](doc/layout_chopper.png)
+
+Both pictures are drawn by doc/plot_layout.py from the GDS that `make layout` writes. They show the wells, diffusion, poly, local interconnect, metal1 to metal5 and the MIM layer.
 
 ## Set-up and use
 
