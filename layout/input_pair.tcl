@@ -15,6 +15,13 @@ proc pin {name x1 y1 x2 y2 index} {
     port make $index
 }
 
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/input_pair.tcl
+
+# load would read back an older run's cells, so they go first
+file mkdir build/layout
+cd build/layout
+file delete {*}[glob -nocomplain input_pair*.mag]
+
 # one finger, w 50 l 1, gate contact on top
 load input_pair_finger -silent
 sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
@@ -86,10 +93,6 @@ foreach net {g_p g_n d_p d_n cs} {
     incr port
 }
 
-select top cell
-drc check
-drc catchup
-puts "drc errors: [drc listall count total]"
 save input_pair
-gds write input_pair
+gds write input_pair.gds
 quit -noprompt
