@@ -137,6 +137,7 @@ Drawn cells are built by Magic Tcl scripts in layout/ from the kit's device gene
 |---|---|---|---|
 | cap_array | layout/cap_array.tcl | signoff/cap_array.toml | Cin/Cfb of each side, 19.94 to 20.06 (20 within 0.3%), 8 samples at tt, ss_hot and ff_hot (benches/cap_ratio.spice) |
 | chopper | layout/chopper.tcl | signoff/chopper.toml | on-resistance of one gate at 0.6, 0.9 and 1.2 V, at most 1000 Ohm, at tt, ss_hot and ff_hot (benches/chopper_ron.spice) |
+| input_pair | layout/input_pair.tcl | signoff/input_pair.toml | input offset with the drains held level and a 40 uA tail, within 3 mV, 8 samples at tt, ss_hot and ff_hot (benches/pair_offset.spice) |
 
 The cap_array is a grid of 5 rows and 9 columns of 15.66 um MIM units inside a ring of dummy units, 28,200 um2 in all. The Cin_p and Cin_n units take alternate pairs of columns (P N N P, then N P P N), and the centre column holds Cfb_p above the middle and Cfb_n below it, between dummies. Both sides therefore have their centroid at the centre of the array. The n units are turned by 180 degrees, so the n side with its wiring is the point image of the p side and both virtual grounds see the same wiring. Each column joins its top plates and its bottom plates on metal4, the top plates of each side reach a metal5 bus next to the array (north for p, south for n) and the bottom plates a metal5 bus outside it. The feedback bottom plates leave under the array on metal2, which the bottom plates shield from the virtual grounds. Every dummy has both plates on vss.
 
@@ -155,7 +156,16 @@ The chopper is one cell for both the input and the feedback instance, 1,240 um2.
 
 ![chopper layout](doc/layout_chopper.png)
 
-Both pictures are drawn by doc/plot_layout.py from the GDS that `make layout` writes. They show the wells, diffusion, poly, local interconnect, metal1 to metal5 and the MIM layer.
+The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.42 to 1.02 mV over the 8 samples at tt in `signoff run signoff/input_pair.toml` (extracted).
+
+| Port | Layer | Place |
+|---|---|---|
+| g_p, g_n | metal2 | east ends of the two gate buses above the row |
+| d_p, d_n, cs | metal2 | east ends of the three buses below the row |
+
+![input_pair layout](doc/layout_input_pair.png)
+
+The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` writes. They show the wells, diffusion, poly, local interconnect, metal1 to metal5 and the MIM layer.
 
 ## Set-up and use
 
