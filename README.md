@@ -156,7 +156,7 @@ The chopper is one cell for both the input and the feedback instance, 1,240 um2.
 
 ![chopper layout](doc/layout_chopper.png)
 
-The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.42 to 1.02 mV over the 8 samples at tt in `signoff run signoff/input_pair.toml` (extracted).
+The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted).
 
 | Port | Layer | Place |
 |---|---|---|
