@@ -4,7 +4,8 @@
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail gate and cascode gate
-* the 22 kohm drop leaves the tail units their vdsat plus 50 mv under the cascode, down to ff_hot
+* the 22 kohm drop and the wide cascode leave the tail units their vdsat plus 85 mv, least at ss, 105 c with the poly low.
+* a longer resistor would buy the tail more only by lowering vcmi, which falls to 0.09 v at ss_cold.
 xsink_tail vtcas ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 rshift vtail vtcas vss sky130_fd_pr__res_high_po w=1 l=68
 xdiode_tail vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -15,11 +16,11 @@ xsrc_n nsrc vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.5
 xcas_n vbn vtcas nsrc vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdiode_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* replica of half the tail and its cascode
+* replica of half the tail and its cascode, in units of the ota's
 xrep_tail1 rtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrep_tail2 rtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrep_cas1 rcs vtcas rtail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrep_cas2 rcs vtcas rtail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrep_cas1 rcs vtcas rtail vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrep_cas2 rcs vtcas rtail vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * replica common source
 * rcs settles one weak-inversion vsg above vtcas, which is below the cascode's own vsg.

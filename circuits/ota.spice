@@ -7,18 +7,22 @@ xtail3 tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.5
 xtail4 tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode, wide for a small vdsat under the pair at 1.62 v
-* tail sits at vtcas plus one vsg, and cs at vcmi plus the pair's vsg
-xcas1 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcas2 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcas3 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcas4 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail sits at vtcas plus one vsg, and cs at vcmi plus the pair's vsg.
+* at w = 20 the tail kept 42 mv beyond vdsat at ss, 105 c with the poly low, and w = 40 gives it 85 mv
+* while the cascode's own margin moves little, since its vsg and vdsat fall together.
+xcas1 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcas2 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcas3 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcas4 cs vtcas tail vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * first-stage loads
-* w/l = 1/2 keeps gm near a quarter of the pair's, and 256 um2 a side keeps their flicker below the thermal floor at 250 khz
-xload_p1 d_p dcm vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p2 d_p dcm vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_n1 d_n dcm vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_n2 d_n dcm vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the pair's drains sit one load vgs up, so w/l = 2 a side rather than 1 lowers them by about 140 mv at ss, 105 c
+* and leaves the pair its margin there. gm rises to about a third of the pair's, and with 256 um2 a side the loads add
+* about as much noise at 250 khz as the pair.
+xload_p1 d_p dcm vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xload_p2 d_p dcm vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xload_n1 d_n dcm vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xload_n2 d_n dcm vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
 
 * first-stage common mode
 * dcm is the mean of d_p and d_n, so the loads are diodes to the common mode and current sources to the difference.
@@ -48,16 +52,16 @@ xsw4p s_p ph2b d_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 
 * second-stage drivers, five load units a side at the load's vgs, so 50 ua follows the tail
 * their offset reaches the input divided by the first-stage gain (about 100), so the units are large
-xdrv_p1 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_p2 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_p3 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_p4 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_p5 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_n1 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_n2 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_n3 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_n4 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrv_n5 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrv_p1 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_p2 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_p3 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_p4 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_p5 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_n1 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_n2 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_n3 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_n4 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+xdrv_n5 outn s_n vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
 
 * second-stage loads, ten units of the cmfb diode a side
 * outp and outn hold their common mode in the cmfb loop
