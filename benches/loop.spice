@@ -74,6 +74,13 @@ foreach held 1 2
   alter @vprobe_n[acphase] = 180
   alter @iprobe_p[acmag] = 0
   alter @iprobe_n[acmag] = 0
+
+  * open-loop dc gain of the ota, far below its dominant pole, as its own output over its own input
+  ac lin 1 1 1
+  let ota_gain = mag((v(outp_a) - v(outn_a)) / (v(vg_p) - v(vg_n)))
+  let ota_db = 20 * log10(ota_gain)
+  echo "ota_gain_db = $&ota_db"
+
   ac dec 20 1k 1g
   let tv = -(v(outp_a) - v(outn_a)) / (v(outp) - v(outn))
   set vplot = $curplot
