@@ -13,7 +13,10 @@ xcline_p inp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends shunt_taps
 
-.subckt adc_input in track track_b vref vdd vss
+.subckt adc_input in track vref vdd vss
+* gate drive from the track line of chop_clock
+xtrack_b track vss vss vdd vdd track_b sky130_fd_sc_hd__inv_2
+
 * track switch into the 1 pf sampling capacitor
 xtn in track hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtp in track_b hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -27,9 +27,8 @@ xdut inp inn outp outn ibias ph1 ph2 settle vdd 0 meiro_chop
 
 * adc inputs held in track
 vtrack track 0 {vdd}
-vtrack_b track_b 0 0
-xadc_p outp track track_b vhalf vdd 0 adc_input
-xadc_n outn track track_b vhalf vdd 0 adc_input
+xadc_p outp track vhalf vdd 0 adc_input
+xadc_n outn track vhalf vdd 0 adc_input
 
 * bench-only dc fixture
 * held phases leave cfb with no dc path, so 20 gohm (20 times the vg path) closes the loop at dc with a gain near 21.

@@ -21,15 +21,13 @@ xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
-xclock clk rst_n ph1 ph2 settle vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track vdd 0 clock_source
 
 xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
 
-* adc sampling inputs, tracking 8 of every 16 clocks
-vtrack track 0 pulse(0 {vdd} 0.3u 1n 1n 0.499u 1u)
-vtrack_b track_b 0 pulse({vdd} 0 0.3u 1n 1n 0.499u 1u)
-xadc_p outp track track_b vref vdd 0 adc_input
-xadc_n outn track track_b vref vdd 0 adc_input
+* adc sampling inputs, one track window in each phase from chop_clock
+xadc_p outp track vref vdd 0 adc_input
+xadc_n outn track vref vdd 0 adc_input
 
 .options reltol=1e-4
 .tran 5n {tend} 0 10n

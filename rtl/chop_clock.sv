@@ -3,7 +3,8 @@ module chop_clock (
     input  logic rst_n,
     output logic ph1,
     output logic ph2,
-    output logic settle
+    output logic settle,
+    output logic track
 );
 
     // reset synchronizer
@@ -32,6 +33,7 @@ module chop_clock (
             settle   <= 1'b1;
             ph1      <= 1'b1;
             ph2      <= 1'b1;
+            track    <= 1'b0;
         end else begin
             count <= count + 6'd1;
             if (count == 6'd63)
@@ -39,6 +41,8 @@ module chop_clock (
             settle <= !(chopping || count == 6'd63);
             ph1    <= !chopping || (count >= 6'd1 && count <= 6'd31);
             ph2    <= !chopping || (count >= 6'd33);
+            // adc window, 22 clocks into each phase and ending one clock before it falls
+            track  <= chopping && ((count >= 6'd23 && count <= 6'd30) || (count >= 6'd55 && count <= 6'd62));
         end
     end
 
