@@ -6,6 +6,7 @@ import numpy as np
 CHOP_PERIOD = 4e-6
 PERIOD_TOLERANCE = 0.05
 RELEASE_DELAY = 40e-6
+TRACKS_PER_PERIOD = 2
 MIN_ROWS = 10
 
 TRANSIENT_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track", "idd")
@@ -153,6 +154,65 @@ def settling_end(periods, averages, target, band):
     return float(periods[outside[-1], 1])
 
 
+# adc samples
+
+def track_ends(time, track):
+    """Falling edges of track, where the adc holds its sample."""
+    level = threshold(track)
+    if level <= 0:
+        raise MeasureError("track never rises")
+    return crossings(time, track, level, "fall")
+
+
+def period_samples(time, values, track, periods):
+    """Values at the track ends of each period, one row a period."""
+    ends = track_ends(time, track)
+    rows = []
+    for start, stop in periods:
+        inside = ends[(ends >= start) & (ends < stop)]
+        if len(inside) != TRACKS_PER_PERIOD:
+            raise MeasureError(
+                f"track falls {len(inside)} times in the period from {start * 1e6:.3f} us, not {TRACKS_PER_PERIOD}")
+        rows.append(np.interp(inside, time, values))
+    if not rows:
+        raise MeasureError("no whole period for the adc samples")
+    return np.array(rows)
+
+
+def check_samples(record, periods):
+    """Require two track ends in every one of these periods."""
+    period_samples(record["time"], record["vout"], record["track"], periods)
+
+
+def sample_means(record, periods):
+    """Mean of the track-end samples of vout in each period."""
+    return period_samples(record["time"], record["vout"], record["track"], periods).mean(axis=1)
+
+
+# spectra
+
+def sinad_db(values, cycles):
+    """SINAD of a coherent record holding this many cycles, DC left out."""
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 8 or not 0 < cycles < count / 2:
+        raise MeasureError(f"{count} samples cannot hold {cycles} cycles")
+    spectrum = np.abs(np.fft.rfft(values - np.mean(values))) ** 2
+    spectrum[1:(count + 1) // 2] *= 2
+    if int(np.argmax(spectrum)) != cycles:
+        raise MeasureError(f"the largest tone is in bin {int(np.argmax(spectrum))}, not {cycles}")
+    rest = np.sum(spectrum) - spectrum[cycles]
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(spectrum[cycles] / rest))
+
+
+def tone_amplitude(values, cycles):
+    """Peak amplitude of the tone in this bin of a coherent record."""
+    values = np.asarray(values, dtype=float)
+    return float(2 * np.abs(np.fft.rfft(values)[cycles]) / len(values))
+
+
 # step response
 
 def step_time(time, vtap, before, after):
@@ -190,6 +250,11 @@ class Step:
         self.out_final = span_mean(time, vout, self.final)
         self.out_delta = self.out_final - span_mean(time, vout, self.baseline)
         self.gain = self.out_delta / self.tap_delta
+
+    def adc_gain(self, record):
+        """Gain of the track-end samples, against the period-averaged tap step."""
+        delta = np.mean(sample_means(record, self.final)) - np.mean(sample_means(record, self.baseline))
+        return float(delta / self.tap_delta)
 
 
 # output

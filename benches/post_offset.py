@@ -1,7 +1,14 @@
+from collections import namedtuple
+
+import numpy as np
+
 import measure
 
 RUNS = (("0p6", 0.6), ("0p9", 0.9), ("1p2", 1.2))
 NOMINAL_GAIN = 20.0
+
+# input offsets of the period average and of the adc samples, and the worst sample's distance from its period average
+Offset = namedtuple("Offset", "averaged sampled deviation")
 
 
 def offset(name):
@@ -19,7 +26,12 @@ def offset(name):
         raise measure.MeasureError("no two whole periods between 40 us after settle and the step")
     measure.check_toggling(window, window[0, 0], window[-1, 1], "in the offset window")
 
-    return measure.span_mean(time, record["vout"], window) / NOMINAL_GAIN
+    # adc samples against the period averages
+    samples = measure.period_samples(time, record["vout"], record["track"], window)
+    deviation = np.max(np.abs(samples - measure.period_means(time, record["vout"], window)[:, None]))
+
+    return Offset(measure.span_mean(time, record["vout"], window) / NOMINAL_GAIN,
+                  float(np.mean(samples)) / NOMINAL_GAIN, float(deviation))
 
 
 def main():
@@ -33,8 +45,12 @@ def main():
             raise measure.MeasureError(message if message.startswith(record) else f"{record}: {message}")
 
     for name, common_mode in RUNS:
-        measure.report("vos_uv", abs(offsets[common_mode]) * 1e6)
-    measure.report("dvos_uv", abs(offsets[1.2] - offsets[0.6]) * 1e6)
+        measure.report("vos_uv", abs(offsets[common_mode].averaged) * 1e6)
+    measure.report("dvos_uv", abs(offsets[1.2].averaged - offsets[0.6].averaged) * 1e6)
+    for name, common_mode in RUNS:
+        measure.report("adc_offset_uv", abs(offsets[common_mode].sampled) * 1e6)
+    for name, common_mode in RUNS:
+        measure.report("adc_deviation_mv", offsets[common_mode].deviation * 1e3)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ def main():
     if time[-1] - step.time < 28e-6:
         raise measure.MeasureError(f"the record ends {(time[-1] - step.time) * 1e6:.1f} us after the step, under 28 us")
     measure.check_toggling(periods, step.baseline[0, 0], time[-1], "from the baseline to the end")
+    measure.check_samples(record, periods[periods[:, 0] >= step.baseline[0, 0]])
 
     # settling of the period averages
     after = periods[periods[:, 0] >= step.time]
@@ -36,6 +37,7 @@ def main():
     measure.report("settle_us", (settled - step.time) * 1e6)
     measure.report("ripple_mv", ripple * 1e3)
     measure.report("idd_ua", measure.span_mean(time, record["idd"], step.baseline) * 1e6)
+    measure.report("adc_gain", step.adc_gain(record))
 
 
 if __name__ == "__main__":

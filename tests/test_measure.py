@@ -155,6 +155,65 @@ def test_check_toggling_rejects_wrong_period(length):
         measure.check_toggling(periods, 0.0, periods[-1, 1], "here")
 
 
+# adc samples
+
+def test_track_ends_interpolate_the_falling_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    track = np.array([0.0, 1.8, 1.8, 0.0, 1.8, 0.6])
+    assert measure.track_ends(time, track) == pytest.approx([2.5, 4.75])
+
+
+@pytest.mark.parametrize("level", [0.0, -0.1])
+def test_track_that_never_rises_fails(level):
+    with pytest.raises(measure.MeasureError, match="track never rises"):
+        measure.track_ends(np.linspace(0, 1, 11), np.full(11, level))
+
+
+def test_period_samples_at_track_ends():
+    """A ramp of 1 V/us read where track crosses half its swing on the way down."""
+    record, _ = synthetic.step_record(duration=30e-6, step_at=20e-6)
+    time = record["time"]
+    release = measure.settle_release(time, record["settle"])
+    periods = measure.chop_periods(time, record["ph1"], release)
+    samples = measure.period_samples(time, time * 1e6, record["track"], periods)
+    ends = periods[:, :1] + np.array([30, 62]) * synthetic.CLOCK
+    assert samples.shape == (len(periods), 2)
+    assert samples == pytest.approx(ends * 1e6, abs=1e-6)
+
+
+def fixed_track(time, start, period):
+    """The bench's former track source, high for half of every period."""
+    points = [(0.0, 0.0)]
+    for rise in np.arange(start, time[-1], period):
+        points += [(rise, 0.0), (rise + 1e-9, synthetic.VDD), (rise + period / 2, synthetic.VDD),
+                   (rise + period / 2 + 1e-9, 0.0)]
+    return np.interp(time, *synthetic.pwl(points))
+
+
+@pytest.mark.parametrize("spoil, count", [("late stop", 0), ("16 clocks", 4), ("64 clocks", 1)])
+def test_period_samples_need_two_track_ends(spoil, count):
+    record, _ = synthetic.step_record(duration=30e-6, step_at=20e-6)
+    time = record["time"]
+    periods = measure.chop_periods(time, record["ph1"], synthetic.RELEASE)
+    if spoil == "late stop":
+        track = np.where(time > periods[1, 0], 0.0, record["track"])
+    elif spoil == "16 clocks":
+        track = fixed_track(time, 0.3e-6, 16 * synthetic.CLOCK)
+    else:
+        track = fixed_track(time, periods[0, 0] + 10 * synthetic.CLOCK, 64 * synthetic.CLOCK)
+    with pytest.raises(measure.MeasureError, match=f"track falls {count} times"):
+        measure.period_samples(time, record["vout"], track, periods)
+
+
+def test_sample_means_cancel_the_triangle():
+    record, _ = synthetic.step_record(duration=30e-6, step_at=25e-6, ripple=8e-3, out_before=3e-3)
+    periods = measure.chop_periods(record["time"], record["ph1"], synthetic.RELEASE)[:4]
+    samples = measure.period_samples(record["time"], record["vout"], record["track"], periods)
+    assert samples[:, 0] == pytest.approx(3e-3 + 1e-3, abs=1e-9)
+    assert samples[:, 1] == pytest.approx(3e-3 - 1e-3, abs=1e-9)
+    assert measure.sample_means(record, periods) == pytest.approx(3e-3, abs=1e-9)
+
+
 # averages
 
 def test_window_mean_interpolates_on_uneven_grid():

@@ -139,3 +139,87 @@ def test_without_tap_data_fails(signoff_dir):
     synthetic.write_record(signoff_dir / "offset_0p6.dat", record, columns)
     with pytest.raises(measure.MeasureError, match="missing column vtap"):
         post_offset.main()
+
+
+# adc samples
+
+CLOCK = synthetic.CLOCK
+
+
+def track_end(period, sample):
+    """The track end of a sample in the offset window, periods numbered from its first."""
+    return window_start() + period * PERIOD + (30 + 32 * sample) * CLOCK
+
+
+def test_adc_offset_known_answer(tmp_path, run_post):
+    """The edge tail is read at the track ends, 30 clocks after each chopper edge."""
+    write_runs(tmp_path, (200e-6, -120e-6, 80e-6), tail=0.05, ripple=8e-3)
+    figures = run_post(post_offset)
+    scale = 1 + 0.05 * np.exp(-30 * CLOCK / synthetic.EDGE_TAU)
+    assert figures["adc_offset_uv"] == [pytest.approx(200.0 * scale, abs=0.01), pytest.approx(120.0 * scale, abs=0.01),
+                                        pytest.approx(80.0 * scale, abs=0.01)]
+    assert scale == pytest.approx(1.00343, abs=1e-5)
+    assert figures["vos_uv"][0] > 203.0
+
+
+def test_adc_offset_is_the_mean_of_the_window_samples(tmp_path, run_post):
+    """4 mV on one track end of the window moves the mean of four samples by 1 mV, 50 uV at the input."""
+    records = write_runs(tmp_path, (0.0, 0.0, 0.0))
+    for name, (period, sample) in zip(NAMES, ((0, 0), (1, 1), (2, 0))):
+        record, _ = records[name]
+        end = track_end(period, sample)
+        time = record["time"]
+        record["vout"] = record["vout"] + np.where((time > end - 10e-9) & (time < end + 10e-9), 4e-3, 0.0)
+        synthetic.write_record(tmp_path / f"offset_{name}.dat", record)
+    assert run_post(post_offset)["adc_offset_uv"] == [pytest.approx(50.0, abs=0.01), pytest.approx(50.0, abs=0.01),
+                                                     pytest.approx(0.0, abs=0.01)]
+
+
+def test_adc_deviation_known_answer(tmp_path, run_post):
+    """Track ends fall an eighth of the triangle's peak from the period average, a rising edge five eighths."""
+    write_runs(tmp_path, (10e-6, 10e-6, 10e-6), ripple=8e-3)
+    assert run_post(post_offset)["adc_deviation_mv"] == [pytest.approx(1.0, abs=1e-3)] * 3
+
+
+@pytest.mark.parametrize("period, sample", [(0, 0), (0, 1), (1, 0), (1, 1)])
+@pytest.mark.parametrize("bump", [3e-3, -3e-3])
+def test_adc_deviation_takes_the_worst_sample(tmp_path, run_post, period, sample, bump):
+    """A 3 mV bump of 20 ns on one track end, against 1 mV on the others."""
+    records = write_runs(tmp_path, (0.0, 0.0, 0.0), ripple=8e-3)
+    record, _ = records["0p9"]
+    time = record["time"]
+    end = track_end(period, sample)
+    inside = (time > end - 10e-9) & (time < end + 10e-9)
+    record["vout"] = record["vout"] + np.where(inside, bump, 0.0)
+    synthetic.write_record(tmp_path / "offset_0p9.dat", record)
+    sign = 1.0 if sample == 0 else -1.0
+    expected = abs(sign * 1e-3 + bump) * 1e3
+    figures = run_post(post_offset)["adc_deviation_mv"]
+    assert figures[0] == figures[2] == pytest.approx(1.0, abs=1e-3)
+    assert figures[1] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("level, message", [(0.0, "track never rises"), (synthetic.VDD, "track falls 0 times")])
+def test_track_stuck_fails(signoff_dir, name, level, message):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    spoil(signoff_dir, name, "track", lambda time: np.full_like(time, level))
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: {message}"):
+        post_offset.main()
+
+
+def test_track_of_fixed_phase_fails(signoff_dir):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    spoil(signoff_dir, "1p2", "track",
+          lambda time: np.where(np.mod(time - 0.3e-6, 1e-6) < 0.5e-6, synthetic.VDD, 0.0))
+    with pytest.raises(measure.MeasureError, match="offset_1p2.dat: track falls 4 times"):
+        post_offset.main()
+
+
+def test_without_track_fails(signoff_dir):
+    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    record, _ = synthetic.offset_record(0.0)
+    columns = [name for name in measure.TRANSIENT_COLUMNS if name != "track"]
+    synthetic.write_record(signoff_dir / "offset_0p9.dat", record, columns)
+    with pytest.raises(measure.MeasureError, match="missing column track"):
+        post_offset.main()

@@ -26,8 +26,8 @@ def run(script, folder):
 
 
 @pytest.mark.parametrize("script, names", [
-    ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua"]),
-    ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"]),
+    ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua", "adc_gain"]),
+    ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 3 + ["adc_deviation_mv"] * 3),
     ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv"]),
 ])
 def test_script_prints_figures(tmp_path, script, names):

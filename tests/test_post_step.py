@@ -121,7 +121,8 @@ def test_ripple_leaves_out_track_starts_only(tmp_path, run_post):
     for delay, kept in ((100e-9, False), (300e-9, True)):
         record, midpoint = synthetic.step_record()
         start = midpoint - PERIOD / 4 - 1.5 * PERIOD
-        edge = synthetic.TRACK_OFFSET + np.ceil((start - synthetic.TRACK_OFFSET) / synthetic.TRACK_PERIOD) * synthetic.TRACK_PERIOD
+        edges = measure.rising_edges(record["time"], record["track"])
+        edge = edges[edges >= start][0]
         add_over(record, edge + delay - 5e-9, edge + delay + 5e-9, "vout", 30e-3)
         write_step(tmp_path, record)
         ripple = run_post(post_step)["ripple_mv"][0]
@@ -218,3 +219,81 @@ def test_stuck_output_reads_no_gain(tmp_path, run_post):
 def test_missing_record(signoff_dir):
     with pytest.raises(measure.MeasureError, match="cannot read"):
         post_step.main()
+
+
+# adc samples
+
+def tail_share(delay, tail):
+    """What an edge tail of this share adds, delay after its edge."""
+    return tail * np.exp(-delay / synthetic.EDGE_TAU)
+
+
+def test_adc_gain_known_answer(tmp_path, run_post):
+    """The edge tail is read at the track ends, 30 clocks after each chopper edge."""
+    record, _ = synthetic.step_record(tail=0.3, ripple=8e-3)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    expected = 20.0 * (1 + tail_share(30 * synthetic.CLOCK, 0.3))
+    averaged = 20.0 * (1 + 0.3 * synthetic.EDGE_TAU / (PERIOD / 2) * (1 - np.exp(-PERIOD / 2 / synthetic.EDGE_TAU)))
+    assert figures["adc_gain"] == [pytest.approx(expected, abs=1e-3)]
+    # the grid cuts the corners of the tail's jumps, which the period average feels
+    assert figures["gain"] == [pytest.approx(averaged, abs=0.02)]
+    assert expected == pytest.approx(20.41, abs=0.01)
+    assert 20.0 * (1 + tail_share(22 * synthetic.CLOCK, 0.3)) == pytest.approx(20.84, abs=0.01)
+
+
+@pytest.mark.parametrize("tap_sign, out_sign, gain", [(1, 1, 20.0), (1, -1, -20.0), (-1, 1, -20.0), (-1, -1, 20.0)])
+def test_adc_gain_sign(tmp_path, run_post, tap_sign, out_sign, gain):
+    record, _ = synthetic.step_record(tap_step=tap_sign * 21.05e-3, out_step=out_sign * 0.421, ripple=8e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["adc_gain"] == [pytest.approx(gain, abs=1e-3)]
+
+
+@pytest.mark.parametrize("period, sample, change", [
+    (-1, 0, 1), (-1, 1, 1), (-2, 1, 1), (-3, 0, 0), ("baseline", 0, -1), ("baseline", 1, -1), ("before", 1, 0),
+])
+def test_adc_gain_takes_the_samples_of_its_periods(tmp_path, run_post, period, sample, change):
+    """42.1 mV on one track end moves the mean of four samples by 10.525 mV, half a volt per volt."""
+    record, midpoint = synthetic.step_record()
+    edges = rises(record)
+    if period == "baseline":
+        start = edges[edges < midpoint][-2]
+    elif period == "before":
+        start = edges[edges < midpoint][-4]
+    else:
+        start = edges[period]
+    end = start + (30 + 32 * sample) * synthetic.CLOCK
+    add_over(record, end - 10e-9, end + 10e-9, "vout", 42.1e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["adc_gain"] == [pytest.approx(20.0 + 0.5 * change, abs=1e-3)]
+
+
+# refusals of the adc samples
+
+def test_without_track_fails(signoff_dir):
+    record, _ = synthetic.step_record()
+    refused(signoff_dir, record, "missing column track", [name for name in COLUMNS if name != "track"])
+
+
+@pytest.mark.parametrize("level, message", [(0.0, "track never rises"), (synthetic.VDD, "track falls 0 times")])
+def test_track_stuck_fails(signoff_dir, level, message):
+    record, _ = synthetic.step_record()
+    record["track"] = np.full_like(record["time"], level)
+    refused(signoff_dir, record, message)
+
+
+def test_track_of_fixed_phase_fails(signoff_dir):
+    """The former bench source, 8 of every 16 clocks."""
+    record, _ = synthetic.step_record()
+    time = record["time"]
+    record["track"] = np.where(np.mod(time - 0.3e-6, 1e-6) < 0.5e-6, synthetic.VDD, 0.0)
+    refused(signoff_dir, record, "track falls 4 times")
+
+
+@pytest.mark.parametrize("from_end", [1, 4])
+def test_track_window_missing_fails(signoff_dir, from_end):
+    record, _ = synthetic.step_record()
+    start = rises(record)[-from_end]
+    add_over(record, start, start + PERIOD / 2, "track", -synthetic.VDD)
+    record["track"] = np.clip(record["track"], 0.0, None)
+    refused(signoff_dir, record, "track falls 1 times")

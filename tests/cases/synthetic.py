@@ -6,11 +6,9 @@ VDD = 1.8
 CLOCK = 62.5e-9
 EDGE = 1e-9
 PERIOD = 64 * CLOCK
-TRACK_PERIOD = 16 * CLOCK
 RELEASE = 5.0745e-6
 
-# track rises fall clear of the ripple peaks, 0.5 us before each
-TRACK_OFFSET = 0.7e-6
+EDGE_TAU = 0.7e-6
 
 
 def ph1_rises(release, stop, clocks=64):
@@ -39,23 +37,42 @@ def logic_points(release, stop, clocks=64):
     return settle, ph1
 
 
-def track_points(stop, offset=TRACK_OFFSET):
-    """ADC track, high for 8 of every 16 clocks."""
+def track_points(release, stop, clocks=64):
+    """ADC track from chop_clock, high for counts 23 to 30 and 55 to 62, low in settle."""
     half = EDGE / 2
     points = [(0.0, 0.0)]
-    for rise in np.arange(offset, stop, TRACK_PERIOD):
-        points += [(rise - half, 0.0), (rise + half, VDD),
-                   (rise + TRACK_PERIOD / 2 - half, VDD), (rise + TRACK_PERIOD / 2 + half, 0.0)]
+    if release is None:
+        return points + [(stop, 0.0)]
+    phase = clocks // 2
+    for rise in ph1_rises(release, stop, clocks):
+        for start in (rise, rise + phase * CLOCK):
+            begin, end = start + (phase - 10) * CLOCK, start + (phase - 2) * CLOCK
+            points += [(begin - half, 0.0), (begin + half, VDD), (end - half, VDD), (end + half, 0.0)]
     return points
 
 
-def spike_points(stop, height, offset=TRACK_OFFSET):
+def track_rises(points):
+    times, values = pwl(points)
+    return times[1:][(values[1:] > 0) & (values[:-1] == 0)] - EDGE / 2
+
+
+def spike_points(rises, height):
     """Doublet of zero area after each track rise, as ADC kickback."""
     points = [(0.0, 0.0)]
-    for rise in np.arange(offset, stop, TRACK_PERIOD):
+    for rise in rises:
         points += [(rise, 0.0), (rise + EDGE, height), (rise + 50e-9, height),
                    (rise + 50e-9 + EDGE, -height), (rise + 100e-9, -height), (rise + 100e-9 + EDGE, 0.0)]
     return points
+
+
+def edge_tail(time, rises, tail):
+    """Share of the output that the chopper edges add, decaying from each edge with EDGE_TAU."""
+    if tail == 0 or len(rises) == 0:
+        return np.zeros_like(time)
+    edges = np.sort(np.concatenate((rises, rises + PERIOD / 2)))
+    index = np.searchsorted(edges, time, side="right") - 1
+    elapsed = time - edges[np.clip(index, 0, None)]
+    return np.where(index >= 0, tail * np.exp(-elapsed / EDGE_TAU), 0.0)
 
 
 def ripple_points(rises, stop, amplitude):
@@ -95,7 +112,7 @@ def exponential_step(time, start, delta, tau):
 
 def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, tap_step=21.05e-3,
                 out_before=2e-3, out_step=0.421, tau=1e-6, ripple=5e-3, spike=50e-3,
-                idd=210e-6, idd_swing=20e-6, clocks=64, seed=1):
+                idd=210e-6, idd_swing=20e-6, tail=0.0, clocks=64, seed=1):
     """A transient record with a tap step (step bench and offset bench layout).
 
     The tap ramps over 100 ns from step_at, so its midpoint, which the
@@ -110,22 +127,22 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
     tap_pts = [(0.0, tap_before), (step_at, tap_before), (step_at + 100e-9, tap_before + tap_step),
                (duration, tap_before + tap_step)]
     ripple_pts = ripple_points(rises, duration, ripple)
-    spike_pts = spike_points(duration, spike)
-    track_pts = track_points(duration)
+    track_pts = track_points(release, duration, clocks)
+    spike_pts = spike_points(track_rises(track_pts), spike)
     corners = [p[0] for group in (settle_pts, ph1_pts, tap_pts, ripple_pts, spike_pts, track_pts)
-               for p in group] + [midpoint]
+               for p in group] + [midpoint] + list(rises + PERIOD / 2)
     time = time_grid(duration, corners, seed)
 
     track = evaluate(time, track_pts)
+    level = out_before + exponential_step(time, midpoint, out_step, tau)
     record = {
         "time": time,
         "vtap": evaluate(time, tap_pts),
-        "vout": out_before + exponential_step(time, midpoint, out_step, tau)
-        + evaluate(time, ripple_pts) + evaluate(time, spike_pts),
+        "vout": level * (1 + edge_tail(time, rises, tail)) + evaluate(time, ripple_pts) + evaluate(time, spike_pts),
         "ph1": evaluate(time, ph1_pts),
         "settle": evaluate(time, settle_pts),
         "track": track,
-        "idd": idd + idd_swing * (2 * track / VDD - 1),
+        "idd": idd + idd_swing * (4 * track / VDD - 1),
     }
     return record, midpoint
 
@@ -154,7 +171,7 @@ def startup_record(duration=160e-6, ramp_start=0.0, ramp=10e-6, reset_at=15e-6, 
     vg_pts = [(0.0, 0.0), (rises[0], vg_first), (rises[1], vg_first), (rises[1] + EDGE, vg_later),
               (duration, vg_later)]
     ripple_pts = ripple_points(rises, duration, ripple)
-    track_pts = track_points(duration)
+    track_pts = track_points(release, duration)
     corners = [p[0] for group in (settle_pts, ph1_pts, supply_pts, reset_pts, vg_pts, ripple_pts, track_pts)
                for p in group] + [release]
     time = time_grid(duration, corners, seed)
@@ -188,3 +205,25 @@ def write_record(path, record, columns=None, digits=10):
         lines.append("".join(f"{value: .{digits}e} " for value in row))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, duration=542e-6, seed=3):
+    """A tap sine from t = 0, with a third harmonic of this peak added at the output."""
+    rises = ph1_rises(RELEASE, duration)
+    settle_pts, ph1_pts = logic_points(RELEASE, duration)
+    ripple_pts = ripple_points(rises, duration, ripple)
+    track_pts = track_points(RELEASE, duration)
+    corners = [p[0] for group in (settle_pts, ph1_pts, ripple_pts, track_pts) for p in group]
+    time = time_grid(duration, corners, seed)
+
+    phase = 2 * np.pi * frequency * time
+    vtap = amplitude * np.sin(phase)
+    return {
+        "time": time,
+        "vtap": vtap,
+        "vout": gain * vtap + harmonic * np.sin(3 * phase) + evaluate(time, ripple_pts),
+        "ph1": evaluate(time, ph1_pts),
+        "settle": evaluate(time, settle_pts),
+        "track": evaluate(time, track_pts),
+        "idd": np.full_like(time, 210e-6),
+    }
