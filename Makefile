@@ -10,7 +10,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step test clean
+.PHONY: all build setup step sinad test clean
 
 all: build
 
@@ -37,6 +37,10 @@ $(VENV)/installed: requirements.txt
 
 step: build
 	signoff sim signoff/meiro_chop.toml step --corner tt
+
+# full-scale sine at ss_cold, outside CI
+sinad: build
+	signoff sim sweeps/meiro_chop_sweeps.toml sinad --corner ss_cold --out build/sinad
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests

@@ -1,0 +1,46 @@
+meiro-chop full-scale sine at the taps, read at the adc track ends
+
+.include benches/environment.spice
+.include benches/clock.spice
+.include circuits/meiro_chop.spice
+
+* 15 cycles in 128 chopping periods (29.3 kHz), coherent with the samples
+* 38.7 a peak gives 40 mv at the taps with the shunt at 1.033 mohm (ss_cold)
+.param vcm=0.9 iamp=38.7 fsig={15 / (128 * 4u)} tend=542u
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vidd vdd vdd_ip 0
+vref vref 0 {vdd/2}
+iref vdd ibias 10u
+
+* core rail, shunt and load current
+vrail rail 0 {vcm}
+iload load 0 sin(0 {iamp} {fsig})
+xshunt rail load inp inn tap_p tap_n 0 shunt_taps
+
+* 16 mhz clock, reset and divider
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
+xclock clk rst_n ph1 ph2 settle track vdd 0 clock_source
+
+xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+
+* adc sampling inputs, one track window in each phase from chop_clock
+xadc_p outp track vref vdd 0 adc_input
+xadc_n outn track vref vdd 0 adc_input
+
+.options reltol=1e-4
+.tran 5n {tend} 0 10n
+
+.control
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd)
+run
+set wr_singlescale
+set wr_vecnames
+let vtap = v(tap_p) - v(tap_n)
+let vout = v(outp) - v(outn)
+let idd = i(vidd)
+wrdata sinad.dat vtap vout ph1 settle track idd
+.endc
+.end

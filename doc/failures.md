@@ -18,6 +18,8 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 
 - Residual offset of 53 to 63 uV in two of eight tt samples, with the pair and the choppers clean. The second stage's own offset reaches the input divided by the first-stage gain, about 100, and the PMOS loads of w 4 and l 1.5 left up to 6.2 mV at the driver gates. The loads (and the CMFB diodes that they mirror) went to w 16 and l 6, and the drivers and first-stage loads to w 8 and l 16 at the same ratio, which leaves at most 21.4 uV over the three corners with 8 samples in the sign-off run.
 
+- A reservoir capacitor on the outputs did not shrink the chopper-edge residual at the track end. At tt with nominal devices and 20 mV at the taps, the mean of the track-end samples sits 3.22 mV above 399.53 mV, the value that the output settles to when the clock is stopped in ph1 (a copy of the step bench, a gain of 19.976). With 2 pF or 5 pF from each output to the other (two MIMs, cross-connected), 2 pF from each output to vss, or the zero resistors halved or doubled, it read 3.24, 2.84, 3.17, 3.30 and 3.09 mV. The capacitor lowers the 123 mV dip at the edge, but slows its recovery by the same factor, so the charge error that the loop integrates stays. No reservoir is placed, and the residual is carried as the sampled gain's error against the settled gain (+0.8% at tt).
+
 ## bias
 
 - The tail cascode ran 4 mV into its linear region at ff_hot, and had 39 mV beyond Vdsat at tt, with two level-shifter units in the vcmi replica. Four units and a 22 kOhm tail-gate drop leave at least 94 mV on the tail and its cascode at ss_cold and 40 mV at ff_hot. Eight units gave more at ff_hot but pushed the vcmi sink 22 mV into its linear region at ss_cold.
