@@ -49,6 +49,8 @@ Rows of the project's own configuration:
 | release_out, outp - outn 10 ns before settle falls | at most 5 mV | under 1e-9 mV | met |
 | headroom, Vds beyond Vdsat of tail, cascode, pair and loads at ss_cold | at least 50 mV | 94 mV (cascode) | met |
 | rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.92 (ss_cold) to 20.18 (ff_hot) | met |
+| adc_gain, gain of the track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.046 to 20.141 at tt and ss_cold, 19.18 at ss_hot with nominal devices | missed at ss_hot, with the gain row; ff_hot not yet run with samples |
+| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 9.1 uV (ss_cold sample 2) | met at tt and ss_cold, the other corners not yet run |
 
 With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
 
@@ -59,6 +61,23 @@ The plot (doc/plot_step.py, from the tt record of the same run) shows the output
 The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit cannot be simulated directly.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
+
+### ADC samples
+
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures below are from the schematic at commit 6b76c5b, through `signoff sim signoff/meiro_chop.toml step --corner tt,ss_cold`, the same for offset, `signoff sim signoff/meiro_chop.toml step --corner ss_hot,ff_hot --samples 0`, and `make sinad` at commit c3b505c.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Period-averaged gain, nominal devices | 20.176 | 19.870 | 18.907 | 20.230 |
+| Gain of the track-end samples (adc_gain), nominal devices | 20.137 | 20.053 | 19.180 | 20.169 |
+| adc_gain, 8 samples | 20.132 to 20.141 | 20.046 to 20.057 | not run | not run |
+| Offset of the track-end samples (adc_offset_uv), 8 samples, worst of three common modes | 7.1 uV | 9.1 uV | not run | not run |
+| Single sample from its period average at zero input (adc_deviation_mv), 8 samples | 1.2 to 12.4 mV | 1.2 to 11.8 mV | not run | not run |
+| SINAD of the means of each period's two samples, 29.3 kHz sine of 39.5 mV peak at the taps, nominal devices | | 66.5 dB | | |
+| SINAD of the single samples, same run | | 65.1 dB | | |
+| Largest single sample in that run | | 0.80 V | | |
+
+The mean of a period's two samples cancels the triangular ripple, but not the chopper-edge residual, which has the same sign in both phases. At tt with nominal devices and 20 mV at the taps, the mean of the samples sits 3.2 mV (0.8%) above 399.5 mV, the value that the output settles to when the clock is stopped in ph1. The residual starts in the dead clock. When the input and feedback choppers open, their charge injection moves the floating plates of Cin and Cfb and leaves vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, integrates that error, and the output then carries about 19 mV that decays with the loop's time constant of 0.7 us, so 7% of it is left at the track end. Capacitance on the outputs does not reduce it (Design failures, ota). The residual is budgeted as a gain error of the samples of +0.8% at tt and +0.9% at ss_cold against the period-averaged gain, and adc_gain holds it within the specification's 2% at tt, ss_cold and ff_hot. At ss_hot the sampled gain fails with the period-averaged one, because the input pair keeps only 26 mV beyond Vdsat there.
 
 ## Ports
 
@@ -77,8 +96,11 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 | ph1 | output | high for counts 1 to 31 of every 64 in chopping, high in settle |
 | ph2 | output | high for counts 33 to 63 in chopping, high in settle |
 | settle | output | high in reset and for the first 64 clocks after it |
+| track | output | ADC track window, high for counts 23 to 30 and 55 to 62 in chopping, low in reset and settle |
 
 While settle is high both phases are high, so the choppers join their pairs of nodes and the reset switches hold the virtual grounds at vcmi. Every capacitor then holds no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, then both are low for one clock, and ph1 rises on the next clock.
+
+The ADC tracks while track is high and holds at its falling edge, one clock before the phase falls and 1.875 us after the chopper edge, so the kickback of its sampling capacitors has 500 ns to settle and the chopper-edge transient has decayed to a few millivolts. Each chopping period thus gives two samples (500 kS/s) at the same place in ph1 and ph2. Their mean cancels the triangular ripple of the OTA's offset, and a digital filter of the ADC should average them in pairs. The chopper-edge residual has the same sign in both phases and stays in the mean as a gain error of the samples.
 
 rst_n must be held low until the core rail is stable, and pulsed low again after any change of the rail of more than about 50 mV. The input capacitors couple most of a rail step onto the virtual grounds, which return to vcmi only through the pseudo-resistors (about 0.8 GOhm and 11 pF, some 9 ms), and the input pair has no headroom for that at 1.62 V. One settle sequence of 4 us restores the operating point. The rail_move bench moves the rail from 0.6 to 1.2 V, pulses rst_n and checks the gain.
 
@@ -100,16 +122,19 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 | Bench | Deck | Figures |
 |---|---|---|
-| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, idd_ua |
-| offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv |
+| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, idd_ua, adc_gain |
+| offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode |
 | noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
 | loop | benches/loop.spice | pm_diff_deg and pm_cm_deg in each held phase, with the operating point of its DC fixture |
 | startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv |
 | rail_move | benches/rail_move.spice, post benches/post_step.py | gain after a rail change and a new reset |
 | vg_dc | benches/vg_dc.spice | vg_diff_mv, r_path_gohm |
 | chopper_ron | benches/chopper_ron.spice | ron_ohm at 0.6, 0.9 and 1.2 V |
+| sinad | benches/sinad.spice, post benches/post_sinad.py | sinad_db of the period means and sinad_single_db, at ss_cold outside CI |
 
-The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line, and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks for 8 of every 16 clocks and is returned to vdd/2 between tracks (benches/environment.spice). The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps.
+The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line, and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
+
+The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold in about 8 minutes.
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
 

@@ -18,7 +18,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 
 - Residual offset of 53 to 63 uV in two of eight tt samples, with the pair and the choppers clean. The second stage's own offset reaches the input divided by the first-stage gain, about 100, and the PMOS loads of w 4 and l 1.5 left up to 6.2 mV at the driver gates. The loads (and the CMFB diodes that they mirror) went to w 16 and l 6, and the drivers and first-stage loads to w 8 and l 16 at the same ratio, which leaves at most 21.4 uV over the three corners with 8 samples in the sign-off run.
 
-- A reservoir capacitor on the outputs did not shrink the chopper-edge residual at the track end. At tt with nominal devices and 20 mV at the taps, the mean of the track-end samples sits 3.22 mV above 399.53 mV, the value that the output settles to when the clock is stopped in ph1 (a copy of the step bench, a gain of 19.976). With 2 pF or 5 pF from each output to the other (two MIMs, cross-connected), 2 pF from each output to vss, or the zero resistors halved or doubled, it read 3.24, 2.84, 3.17, 3.30 and 3.09 mV. The capacitor lowers the 123 mV dip at the edge, but slows its recovery by the same factor, so the charge error that the loop integrates stays. No reservoir is placed, and the residual is carried as the sampled gain's error against the settled gain (+0.8% at tt).
+- A reservoir capacitor on the outputs did not shrink the chopper-edge residual at the track end. At tt with nominal devices and 20 mV at the taps, the mean of the track-end samples sits 3.22 mV above 399.53 mV, the value that the output settles to when the clock is stopped in ph1 (a copy of the step bench, a gain of 19.976). With 2 pF or 5 pF from each output to the other (two MIMs, cross-connected), 2 pF from each output to vss, or the zero resistors halved or doubled, it read 3.24, 2.84, 3.17, 3.30 and 3.09 mV. The capacitor lowers the 123 mV dip at the edge but slows its recovery by the same factor. Probing the same copy showed the cause in the dead clock: vg_p − vg_n sits near 10 mV while both phases are low, because the opening choppers move the floating plates of Cin (by 10 mV) and Cfb (by 37 mV), and the first stage integrates it to −240 mV at its outputs, which the output chopper then dumps onto the second stage. 1 pF more on each first-stage output gave 3.60 mV. No reservoir is placed, and the residual is carried as the sampled gain's error.
 
 ## bias
 
