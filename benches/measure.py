@@ -191,8 +191,8 @@ def sample_means(record, periods):
 
 # spectra
 
-def sinad_db(values, cycles):
-    """SINAD of a coherent record holding this many cycles, DC left out."""
+def power_spectrum(values, cycles):
+    """One-sided power of each bin of a coherent record holding this many cycles, DC left out."""
     values = np.asarray(values, dtype=float)
     count = len(values)
     if count < 8 or not 0 < cycles < count / 2:
@@ -201,9 +201,15 @@ def sinad_db(values, cycles):
     spectrum[1:(count + 1) // 2] *= 2
     if int(np.argmax(spectrum)) != cycles:
         raise MeasureError(f"the largest tone is in bin {int(np.argmax(spectrum))}, not {cycles}")
+    return spectrum
+
+
+def sinad_db(values, cycles):
+    """SINAD of a coherent record holding this many cycles, DC left out."""
+    spectrum = power_spectrum(values, cycles)
     rest = np.sum(spectrum) - spectrum[cycles]
-    if rest <= 0:
-        return float("inf")
+    if rest <= 1e-12 * spectrum[cycles]:
+        raise MeasureError("the record holds nothing but its tone")
     return float(10 * np.log10(spectrum[cycles] / rest))
 
 

@@ -20,7 +20,7 @@ def main():
 
     # the taps must carry the coherent tone
     taps = measure.period_means(time, record["vtap"], window)
-    measure.sinad_db(taps, CYCLES)
+    measure.power_spectrum(taps, CYCLES)
 
     samples = measure.period_samples(time, record["vout"], record["track"], window)
     means = samples.mean(axis=1)

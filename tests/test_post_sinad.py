@@ -45,6 +45,7 @@ def test_tone_amplitude():
     (coherent(128, 15, {1: 1.0}), 17, "bin 15, not 17"),
     (coherent(128, 15, {1: 1.0}), 64, "cannot hold"),
     (np.ones(6), 1, "cannot hold"),
+    (coherent(128, 15, {1: 1.0}), 15, "nothing but its tone"),
 ])
 def test_sinad_refuses(values, cycles, message):
     with pytest.raises(measure.MeasureError, match=message):
