@@ -101,3 +101,11 @@ def test_track_stuck_fails(signoff_dir):
     synthetic.write_record(signoff_dir / "sinad.dat", record, list(measure.TRANSIENT_COLUMNS))
     with pytest.raises(measure.MeasureError, match="track never rises"):
         post_sinad.main()
+
+
+def test_garbled_record_fails(signoff_dir):
+    write_sine(signoff_dir)
+    path = signoff_dir / "sinad.dat"
+    path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    with pytest.raises(measure.MeasureError, match="does not parse"):
+        post_sinad.main()
