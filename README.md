@@ -49,8 +49,8 @@ Rows of the project's own configuration:
 | release_out, outp - outn 10 ns before settle falls | at most 5 mV | under 1e-9 mV | met |
 | headroom, Vds beyond Vdsat of tail, cascode, pair and loads at ss_cold | at least 50 mV | 94 mV (cascode) | met |
 | rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.92 (ss_cold) to 20.18 (ff_hot) | met |
-| adc_gain, gain of the track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.046 to 20.141 at tt and ss_cold, 19.18 at ss_hot with nominal devices | missed at ss_hot, with the gain row; ff_hot not yet run with samples |
-| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 9.1 uV (ss_cold sample 2) | met at tt and ss_cold, the other corners not yet run |
+| adc_gain, gain of the track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.046 to 20.174 at tt, ss_cold and ff_hot, 19.18 at ss_hot with nominal devices | missed at ss_hot, with the gain row |
+| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 9.1 uV (ss_cold sample 2) | met at tt, ss_cold and ff_hot, ss_hot not yet run |
 
 With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
 
@@ -64,15 +64,15 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures below are from the schematic at commit 6b76c5b, through `signoff sim signoff/meiro_chop.toml step --corner tt,ss_cold`, the same for offset, `signoff sim signoff/meiro_chop.toml step --corner ss_hot,ff_hot --samples 0`, and `make sinad` at commit c3b505c.
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures below are from the schematic at commit 6b76c5b, through `signoff sim signoff/meiro_chop.toml step --corner tt,ss_cold`, the same for offset, `signoff sim signoff/meiro_chop.toml step offset --corner ff_hot`, `signoff sim signoff/meiro_chop.toml step --corner ss_hot --samples 0`, and `make sinad` at commit c3b505c.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Period-averaged gain, nominal devices | 20.176 | 19.870 | 18.907 | 20.230 |
 | Gain of the track-end samples (adc_gain), nominal devices | 20.137 | 20.053 | 19.180 | 20.169 |
-| adc_gain, 8 samples | 20.132 to 20.141 | 20.046 to 20.057 | not run | not run |
-| Offset of the track-end samples (adc_offset_uv), 8 samples, worst of three common modes | 7.1 uV | 9.1 uV | not run | not run |
-| Single sample from its period average at zero input (adc_deviation_mv), 8 samples | 1.2 to 12.4 mV | 1.2 to 11.8 mV | not run | not run |
+| adc_gain, 8 samples | 20.132 to 20.141 | 20.046 to 20.057 | not run | 20.165 to 20.174 |
+| Offset of the track-end samples (adc_offset_uv), 8 samples, worst of three common modes | 7.1 uV | 9.1 uV | not run | 8.2 uV |
+| Single sample from its period average at zero input (adc_deviation_mv), 8 samples | 1.2 to 12.4 mV | 1.2 to 11.8 mV | not run | 1.5 to 12.4 mV |
 | SINAD of the means of each period's two samples, 29.3 kHz sine of 39.5 mV peak at the taps, nominal devices | | 66.5 dB | | |
 | SINAD of the single samples, same run | | 65.1 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
