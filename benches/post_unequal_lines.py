@@ -3,7 +3,7 @@ import post_offset
 
 
 def main():
-    measure.report("vos_uv", abs(post_offset.offset("lines")) * 1e6)
+    measure.report("vos_uv", abs(post_offset.offset("lines").averaged) * 1e6)
 
 
 if __name__ == "__main__":
