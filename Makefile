@@ -52,7 +52,7 @@ step: build
 	signoff sim signoff/meiro_chop.toml step --corner tt
 
 # full-scale sine at ss_cold, outside CI
-sinad: build
+sinad: build layout
 	signoff sim sweeps/meiro_chop_sweeps.toml sinad --corner ss_cold --out build/sinad
 
 test: setup

@@ -120,10 +120,13 @@ Second review of the plan
      - Each drawn block in a configuration of its own is extracted alone, so offsets that the
        chopper and the capacitor array add with the same sign are never simulated together.
      - moderate
-     - The offset, gain and CMRR rows are to run in one analog configuration that lists the
-       chopper, input_pair and cap_array with their extracted netlists in the same circuit, and
-       its transients are to be counted in the CPU budget.
-     - not built yet, listed as ``extracted.together`` in signoff/pending.
+     - The offset, gain and CMRR rows run in one configuration that simulates the chopper,
+       input_pair and cap_array from their extracted netlists in the same circuit, and its transients
+       are counted in the CPU time of CI.
+     - The layout keys of all three drawn cells sit in signoff/meiro_chop.toml, so every locked row
+       simulates their extracted netlists together in one circuit. Each cell's own configuration
+       (signoff/cap_array.toml, signoff/chopper.toml, signoff/input_pair.toml) holds its DRC, LVS and
+       one row on the cell alone.
    * - S3
      - A 64 us step run ends 11 us after the step, so settle_us can never exceed 20 us and the
        final value comes from the only two periods after the step.
@@ -139,3 +142,77 @@ Second review of the plan
        diode-connected replica.
      - ``vg_dc.r_path_gohm`` within 0.3 to 3 GOhm and ``vg_dc.vg_diff_mv`` at most 1 mV, at every
        corner with 8 samples.
+
+Review of the first landing
+---------------------------
+
+The first landing was run outside CI at the crossings of the specification's ranges, with full-scale
+inputs, with other routing and with the ADC read as it samples. The faults below came from those runs
+and from a review of the changes that they called for. The lock gained the corner ss_hot (ss, 1.62 V,
+105 C, resistors and capacitors high) for the first of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss, 1.62 V, 105 C with the poly high the pair kept 26 mV beyond Vdsat at zero input and
+       -12 mV with the step applied, and the gain read 18.74 (17.55 at 40 mV and ff, 1.62 V, 105 C,
+       poly high). The OTA's open-loop gain was 62.8 dB there. One level shift cannot serve the tail,
+       its cascode and the pair, and the margins were read at zero input and at the chopper edges.
+     - serious
+     - The first-stage loads and the second-stage drivers went from W/L 1 to W/L 2 at the same gate
+       area, which lowers the pair's drains by about 140 mV at ss, 105 C. The cascode units went
+       from w 20 to w 40, which gives the tail its margin at ss, 105 C with the poly low. The stack
+       vdd - Vgs(load) - three Vdsat is 433 mV at 1.62 V and 105 C (budget 150 mV). The margins are
+       read before the step and over the settled periods after it, 100 ns before to 600 ns after
+       each chopper edge left out, on each side of the pair.
+     - every locked row at ss_hot; ``step.headroom_mv`` (at least 50 mV, tail, cascode, both pair
+       sides and loads) at the four corners with 8 samples; ``loop.ota_gain_db`` (at least 80 dB)
+       at the four corners with 8 samples; signoff/crossings.toml with nominal devices at seven
+       crossings, and the 40 mV step's gain and margins at ss_hot and at ff, 1.62 V, 105 C, poly
+       high.
+   * - Q2
+     - The ADC tracked 8 of every 16 clocks at a fixed phase, so two of its four windows started
+       50 ns after a chopper edge. Those samples read a gain of 20.46 to 20.51 at tt, single samples
+       sat 27 mV from the period average with 65 mV of ripple, and a full-scale sine gave 45.9 dB
+       SINAD at ss_cold. The mean of two samples in a period keeps the chopper-edge residual, which
+       has the same sign in both phases.
+     - serious
+     - chop_clock drives the ADC's track window, counts 23 to 30 and 55 to 62, one in each phase at
+       the same place and ending one clock before the phase falls. The residual comes from the dead
+       clock, where the opening choppers leave vg about 10 mV off while the first stage is cut off
+       from the second, and capacitance on the outputs does not shrink it (Design failures, ota).
+       It is budgeted as a gain error of the samples of about +0.8%.
+     - ``step.adc_gain`` (19.6 to 20.4) and ``offset.adc_offset_uv`` (at most 50 uV) at the four
+       corners with 8 samples; ``offset.adc_deviation_mv`` printed for every sample; ``make sinad``
+       at ss_cold outside CI.
+   * - Q3
+     - The sense lines (res_generic_m1, w 0.14, l 224) were 275 Ohm at tt and 385 Ohm at ss_cold,
+       not 200 Ohm, because the width bias dominates at the minimum width. 200 Ohm on one line and
+       1 kOhm on the other adds 18.3 uV of offset at tt.
+     - moderate
+     - The lines are 1 um wide and 1550 um long, 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot
+       and 206 Ohm at ff_hot. The step bench prints the average current of each sense line.
+     - ``unequal_lines.vos_uv`` (200 Ohm and 1 kOhm, at most 50 uV) at the four corners;
+       ``step.iin_p_na`` and ``step.iin_n_na``.
+   * - Q4
+     - With Debian's python3, which is externally managed, ``pip install -r requirements.txt``
+       stopped, so ``make test`` failed on a fresh machine.
+     - moderate
+     - The Makefile makes a virtual environment under build/ that sees the system's numpy, and
+       .ci/run installs python3-venv and python3-numpy where they are missing.
+     - .ci/run with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin.
+   * - Q5
+     - t_us read 13.262 us at every corner. That is the end of the first chopping period after
+       release, the least that the start-up post can report, so the figure cannot rank corners.
+     - minor
+     - The resolution is stated in the README: the start-up time is given in whole chopping periods
+       after the release of settle, and any figure of 13.26 us means that the first period average
+       after release is already within 1%.
+     - ``startup.t_us`` at every corner and in the crossings.

@@ -20,6 +20,10 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 
 - A reservoir capacitor on the outputs did not shrink the chopper-edge residual at the track end. At tt with nominal devices and 20 mV at the taps, the mean of the track-end samples sits 3.22 mV above 399.53 mV, the value that the output settles to when the clock is stopped in ph1 (a copy of the step bench, a gain of 19.976). With 2 pF or 5 pF from each output to the other (two MIMs, cross-connected), 2 pF from each output to vss, or the zero resistors halved or doubled, it read 3.24, 2.84, 3.17, 3.30 and 3.09 mV. The capacitor lowers the 123 mV dip at the edge but slows its recovery by the same factor. Probing the same copy showed the cause in the dead clock: vg_p − vg_n sits near 10 mV while both phases are low, because the opening choppers move the floating plates of Cin (by 10 mV) and Cfb (by 37 mV), and the first stage integrates it to −240 mV at its outputs, which the output chopper then dumps onto the second stage. 1 pF more on each first-stage output gave 3.60 mV. No reservoir is placed, and the residual is carried as the sampled gain's error.
 
+- At ss, 1.62 V, 105 C with the poly high the period-averaged gain read 18.74 and the pair kept -12 mV beyond Vdsat with the step applied, because the pair's drains sat one load Vgs (0.955 V) up and the OTA's open-loop gain had fallen to 62.8 dB. The first-stage loads and the drivers went from w 8 l 16 to w 11.3 l 11.3 (W/L 2 at the same area), which brings the load Vgs to 0.812 V, the gain to 19.95 and the OTA's gain to at least 84.8 dB over 8 samples there. The loads' noise at ss_hot rises from 11.6 to 14.2 nV/rtHz.
+- Loads of w 16 l 8 (W/L 4) gave the pair 187 mV at ss_hot, but their noise rose above the pair's, for 22.3 nV/rtHz in all, so W/L 2 was kept.
+- With the loads at W/L 2 the tail kept 42 mV beyond Vdsat at ss, 105 C with the poly low. A longer tail-gate resistor (l 82 for 68) gave it only 71.7 mV and pulled vcmi at ss_cold from 0.089 to 0.062 V, because the resistor moves the tail, cs and vcmi together. The cascode units went from w 20 to w 40 instead, which lowers their Vsg and gives the tail 85 mV there, while the cascode's own margin moves little.
+
 ## bias
 
 - The tail cascode ran 4 mV into its linear region at ff_hot, and had 39 mV beyond Vdsat at tt, with two level-shifter units in the vcmi replica. Four units and a 22 kOhm tail-gate drop leave at least 94 mV on the tail and its cascode at ss_cold and 40 mV at ff_hot. Eight units gave more at ff_hot but pushed the vcmi sink 22 mV into its linear region at ss_cold.
@@ -27,3 +31,21 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 ## benches
 
 - The period-averaged vg_p - vg_n of the first period after release read 2.9 to 3.1 mV at every corner and failed its 1 mV row. That period holds the loop's own settling from the release, and from the second period on the average is below 0.02 mV. Charge trapped at release would persist for the pseudo-resistors' time constant, so the figure is taken over the settled window at the end of the start-up run.
+- The step bench's margins were the least over the baseline, chopper edges included. There the cascode dips about 90 mV for a few hundred ns, so the crossings at ff, 1.62 V, 105 C read 32 mV with the poly low, while the pair's gain loss at ss_hot happens with the step applied. The margins are now read before the step and over the settled periods after it, leaving out 100 ns before and 600 ns after each ph1 edge, which also clears the ph2 edges one clock away. The worst margin in the crossings is then 92 mV.
+- The input pair's drawn devices lose their names after extraction, so the step bench takes the pair's Vdsat from the bias replica of the pair, which runs at the same current density (81 mV against the pair's 83 mV at ss_hot).
+- A current probe in the shunt subcircuit, written as i(xshunt.vsense_p), stopped ngspice with 'no such function'. A voltage source inside a subcircuit is named v.xshunt.vsense_p.
+- The sense lines of w 0.14 and l 224 read 275 Ohm at tt and 527 Ohm at ss_hot, because res_generic_m1 narrows each side by about 0.019 um. At w 1 the same resistance needs l 1550 and spreads from 200 to 296 Ohm over the locked corners.
+
+## layout
+
+- The input pair's fingers landed 0.97 um right and 25.5 um up from where the wiring expected them, with 39 DRC errors, because `getcell` places a cell by its bounding box. `getcell NAME child 0 0` places it by its origin.
+- At a finger pitch of 2.2 um the fingers' own n-wells left 0.06 um gaps (nwell.2a). A pitch of 1.9 um lets them overlap.
+- `load` read back the previous run's .mag files and painted over them, so DRC showed errors from old geometry. Each script deletes its own .mag files first.
+- In the first cut of cap_array the n side's south buses were drawn on the wrong side of a column-order loop and the n columns were left open. The column list is reversed for the n side.
+- LVS refused the estimated wire capacitors of cap_array's schematic, which are ideal elements. They were removed once the cell was drawn, since the extraction carries the wiring.
+- via2 under the MIM broke capm.8 (69 errors). via2 sits on the bottom plate beyond the capacitor.
+- via4 over the MIM contact was refused across cells. The feedback top-plate via moved into the gap between rows.
+- Two metal2 line ends left via2 uncovered, and were extended.
+- Magic's extraction rules add about 22 fF between the plates of every MIM unit on top of the device (metal4 over metal3 in the cap area), and units inside a column pick up about 1 fF more than the lone feedback units. The extracted Cin/Cfb ratio is therefore 20.02 to 20.04, inside its 0.3% row. The kit's files are left as they are.
+- The chopper's first cut raised the ripple at tt to 8.86 mV and the gain to 20.145, because each local inverter sat at one end and its output ran along b, so ph1b coupled 1.78 fF into a and 0.73 fF into b. Half of each inverter now sits at either end and a and b share one track, which leaves 0.01 fF between them and 0.76 mV of ripple.
+- After the inverters were split, the chopper's vdd and vss labels landed on the wrong devices and LVS failed. The labels moved onto the rails.
