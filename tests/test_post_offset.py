@@ -132,12 +132,13 @@ def test_missing_run_fails(signoff_dir):
         post_offset.main()
 
 
-def test_without_tap_data_fails(signoff_dir):
+@pytest.mark.parametrize("column, name", [("vtap", "0p6"), ("track", "0p9")])
+def test_without_a_column_fails(signoff_dir, column, name):
     write_runs(signoff_dir, (0.0, 0.0, 0.0))
     record, _ = synthetic.offset_record(0.0)
-    columns = [name for name in measure.TRANSIENT_COLUMNS if name != "vtap"]
-    synthetic.write_record(signoff_dir / "offset_0p6.dat", record, columns)
-    with pytest.raises(measure.MeasureError, match="missing column vtap"):
+    columns = [entry for entry in measure.TRANSIENT_COLUMNS if entry != column]
+    synthetic.write_record(signoff_dir / f"offset_{name}.dat", record, columns)
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: missing column {column}"):
         post_offset.main()
 
 
@@ -213,13 +214,4 @@ def test_track_of_fixed_phase_fails(signoff_dir):
     spoil(signoff_dir, "1p2", "track",
           lambda time: np.where(np.mod(time - 0.3e-6, 1e-6) < 0.5e-6, synthetic.VDD, 0.0))
     with pytest.raises(measure.MeasureError, match="offset_1p2.dat: track falls 4 times"):
-        post_offset.main()
-
-
-def test_without_track_fails(signoff_dir):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
-    record, _ = synthetic.offset_record(0.0)
-    columns = [name for name in measure.TRANSIENT_COLUMNS if name != "track"]
-    synthetic.write_record(signoff_dir / "offset_0p9.dat", record, columns)
-    with pytest.raises(measure.MeasureError, match="missing column track"):
         post_offset.main()
