@@ -12,6 +12,7 @@ Chopping at 250 kHz moves the OTA's offset and flicker noise out of the 40 kHz s
                                                                                ▲                         ▲  ▲
                                                             input_bias (pseudo-resistors, reset)      cmfb  bias ◄── ibias 10 uA
  clk 16 MHz ──► chop_clock ──► buf_2 ──► ph1, ph2, settle ──► choppers, output chopper, reset switches
+                                    └──► track ──► ADC track and hold
 ```
 
 The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of the shunt, so a load current gives a positive output step.
@@ -85,7 +86,7 @@ The mean of a period's two samples cancels the triangular ripple, but not the ch
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | analog supply and ground |
 | inp, inn | input | 0.6 to 1.2 V common mode, ±40 mV | Kelvin taps of the shunt, inp on the rail side |
-| outp, outn | output | vdd/2 common mode, ±0.8 V differential | ADC sampling input |
+| outp, outn | output | vdd/2 common mode, ±0.8 V differential at full scale, ±0.9 V at the ADC's hold instant | ADC sampling input |
 | ibias | input | 10 uA into the pin | reference current |
 | ph1, ph2, settle | input | vdd logic | from chop_clock |
 
@@ -122,18 +123,20 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 | Bench | Deck | Figures |
 |---|---|---|
-| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, idd_ua, adc_gain |
+| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na and iin_n_na |
 | offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode |
 | noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
-| loop | benches/loop.spice | pm_diff_deg and pm_cm_deg in each held phase, with the operating point of its DC fixture |
+| loop | benches/loop.spice | pm_diff_deg, pm_cm_deg and the OTA's open-loop gain ota_gain_db in each held phase, with the operating point of its DC fixture |
+| unequal_lines | benches/unequal_lines.spice, post benches/post_unequal_lines.py | vos_uv at 0.9 V with 200 Ohm on the inp line and 1 kOhm on the inn line |
 | startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv |
 | rail_move | benches/rail_move.spice, post benches/post_step.py | gain after a rail change and a new reset |
 | vg_dc | benches/vg_dc.spice | vg_diff_mv, r_path_gohm |
 | chopper_ron | benches/chopper_ron.spice | ron_ohm at 0.6, 0.9 and 1.2 V |
 | cap_ratio | benches/cap_ratio.spice | ratio of each side, side_mismatch_pct, and the four capacitances in pF |
+| pair_offset | benches/pair_offset.spice | vos_mv of the input pair with its drains held level |
 | sinad | benches/sinad.spice, post benches/post_sinad.py | sinad_db of the period means and sinad_single_db, at ss_cold outside CI |
 
-The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line, and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
+The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
 The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold in about 8 minutes.
 
