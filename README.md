@@ -19,66 +19,90 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-The figures below come from `signoff run signoff/meiro_chop.toml` on commit 31ad587, run by .ci/run in a clean clone. It simulates the whole amplifier at transistor level with the clock divider in ngspice through d_cosim. Every figure is from the schematic, since no block is drawn yet. Rows with samples hold the worst of 8 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 105 C).
+The figures below come from one run of .ci/run on commit a0ba2f0 in a clean clone with an empty HOME (the CI run on a0ba2f0). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). The run ended SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 20.17 | 19.86 | 20.22 | met |
-| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 20.16 to 20.18 | 19.85 to 19.88 | 20.21 to 20.23 | met |
-| Residual input offset at 0.6, 0.9 and 1.2 V, 8 samples (offset) | at most 50 uV | worst of all corners 21.4 uV (ss_cold sample 1) | | | met |
-| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | worst of all corners 2.3 uV (ss_cold sample 5) | | | met |
-| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | worst of all corners 17.4 (ff_hot sample 4), least 13.9 | | | met |
-| Period-averaged settling to 1%, 8 samples (settling) | at most 20 us | 3.00 | 3.00 | 3.00 | met |
-| Supply current (supply_current) | at most 450 uA | 183 | 174 | 190 | met at tt, the others for information |
-| Phase margin, differential loop, 8 samples, both phases (phase_margin_diff) | at least 60 deg | worst 86.9 (ff_hot sample 5) | | | met |
-| Phase margin, CMFB loop, 8 samples, both phases (phase_margin_cm) | at least 45 deg | worst 102.9 (ff_hot sample 4) | | | met |
-| Start-up from the supply ramp (startup) | at most 100 us | worst 13.3 (ss_cold) | | | met |
-| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 9e-6 | | | met; by symmetry, nominal devices give no ripple |
-| Residual offset, stretch (offset_10uv) | at most 10 uV | worst 21.4 uV, 20 of 72 values above 10 | | | missed |
-| Dynamic range (dynamic_range), model agreement (model_agreement) | | | | | not built (the model) |
-| Logic bench and flow rows | | | | | not built |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 20.143 | 19.905 | 19.952 | 20.198 | met |
+| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 20.139 to 20.154 | 19.901 to 19.917 | 19.945 to 19.964 | 20.194 to 20.208 | met |
+| Residual input offset at 0.6, 0.9 and 1.2 V, 8 samples (offset) | at most 50 uV | 8.26 | 9.31 | 11.32 | 8.30 | met |
+| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 4.34 | 5.78 | 2.20 | 1.13 | met |
+| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | 16.05 | 15.41 | 19.74 | 19.19 | met |
+| Period-averaged settling to 1%, 8 samples (settling) | at most 20 us | 3.00 | 3.00 | 7.00 | 3.00 | met |
+| Supply current (supply_current) | at most 450 uA | 184.1 | 174.4 | 182.2 | 192.3 | met; the row judges tt, the others are the step bench's idd_ua |
+| Phase margin, differential loop, both phases, 8 samples (phase_margin_diff) | at least 60 deg | 90.08 | 91.05 | 90.35 | 88.98 | met |
+| Phase margin, CMFB loop, both phases, 8 samples (phase_margin_cm) | at least 45 deg | 92.33 | 94.35 | 95.19 | 91.91 | met |
+| Start-up from the supply ramp (startup) | at most 100 us | 13.26 | 13.26 | 13.26 | 13.26 | met |
+| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.71 | | | | met |
+| Residual offset, stretch (offset_10uv) | at most 10 uV | 8.26 | 9.31 | 11.32 | 8.30 | missed at ss_hot (4 of 96 values above 10 uV), printed in signoff/pending |
+| Dynamic range (dynamic_range), model agreement (model_agreement) | | | | | | not built (the model) |
+| Logic bench and flow rows | | | | | | not built |
 
-Rows of the project's own configuration:
+The settling and start-up figures are counted in whole chopping periods of 4 us from the release of settle, so 3.0 us is the first period after the step and 13.26 us the end of the first period after the release. 13.26 us is the least that the start-up post can report, so the figure cannot rank the corners, and the bias start-up is not measured at a finer resolution.
 
-| Row | Limit | Worst | Status |
-|---|---|---|---|
-| chopper_ron, one chopper gate at 0.6, 0.9 and 1.2 V | at most 1000 Ohm | 746 Ohm at 0.9 V, ss_cold | met |
-| vg_equilibrium, vg_p - vg_n with junction leakage, 8 samples | at most 1 mV | 0.30 mV (ff_hot sample 4) | met |
-| vg_path_min, vg to vcmi path resistance, 8 samples | 0.3 to 3 GOhm | 0.66 to 0.93 GOhm | met |
-| noise and loop fixtures, operating point, 8 samples | at most 0.2 V and 50 mV | 0.032 V and 5.5 mV (ff_hot) | met |
-| release_vg, vg_p - vg_n left after release | at most 1 mV | 0.006 mV (ff_hot) | met |
-| release_out, outp - outn 10 ns before settle falls | at most 5 mV | under 1e-9 mV | met |
-| headroom, Vds beyond Vdsat of tail, cascode, pair and loads at ss_cold | at least 50 mV | 94 mV (cascode) | met |
-| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.92 (ss_cold) to 20.18 (ff_hot) | met |
-| adc_gain, gain of the track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.046 to 20.174 at tt, ss_cold and ff_hot, 19.18 at ss_hot with nominal devices | missed at ss_hot, with the gain row |
-| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 9.1 uV (ss_cold sample 2) | met at tt, ss_cold and ff_hot, ss_hot not yet run |
+Rows of the project's own configuration, in the same run:
 
-With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| chopper_ron, one extracted chopper gate at 0.6, 0.9 and 1.2 V | at most 1000 Ohm | 298 | 753 | 525 | 182 | met |
+| vg_equilibrium, vg_p − vg_n with junction leakage, 8 samples | at most 1 mV | 0.069 | 0.025 | 0.276 | 0.303 | met |
+| vg_path_min, vg to vcmi path resistance, 8 samples | 0.3 to 3 GOhm | 0.73 to 0.80 | 0.66 to 0.73 | 1.08 to 1.15 | 0.87 to 0.93 | met |
+| noise and loop fixtures, \|outp − outn\| and \|vg − vcmi\| at the operating point, 8 samples | at most 0.2 V and 50 mV | 0.034 V, 1.8 mV | 0.034 V, 1.4 mV | 0.028 V, 6.3 mV | 0.037 V, 5.9 mV | met |
+| ota_gain, the OTA's open-loop DC gain, both phases, 8 samples | at least 80 dB | 91.38 | 89.99 | 85.00 | 91.17 | met |
+| release_vg, vg_p − vg_n left after release | at most 1 mV | 0.0034 | 0.00004 | 0.013 | 0.0070 | met |
+| release_out, outp − outn 10 ns before settle falls | at most 5 mV | 5e-8 | 1.2e-6 | 9e-8 | 1.4e-9 | met |
+| headroom, Vds beyond Vdsat of the tail, its cascode, each side of the pair and the loads, before the step and in its settled periods away from the chopper edges, 8 samples | at least 50 mV | 110.9 (cascode) | 98.4 (cascode) | 116.8 (cascode) | 93.5 (tail) | met |
+| offset_unequal_lines, 200 Ohm on the inp line and 1 kOhm on the inn line, 0.9 V, nominal devices | at most 50 uV | 28.96 | 22.68 | 23.01 | 34.42 | met |
+| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 20.082 | 19.965 | 19.957 | 20.156 | met |
+| adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.119 to 20.133 | 20.060 to 20.074 | 20.076 to 20.093 | 20.148 to 20.162 | met |
+| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 4.81 | 5.41 | 8.86 | 6.05 | met |
+
+The least margin of each part of the stack over the 8 samples, in mV: tail 113.8, 127.5, 132.7 and 93.5 at tt, ss_cold, ss_hot and ff_hot; cascode 110.9, 98.4, 116.8 and 117.5; the pair's worse side 405.4, 237.4, 127.3 and 562.0; the loads 537.0, 583.5, 471.8 and 452.3. Among the locked corners the tail has its least margin at ff_hot, the cascode at ss_cold and the pair at ss_hot. Among the crossings below the tail has 84.8 mV at ss with the resistors low (0 C and 105 C), and the pair 80.5 mV with the 40 mV step at ss_hot.
+
+The step bench also prints the average current of each sense line, which is the current that the amplifier draws from the Kelvin taps: 108 nA at tt, 126 nA at ss_cold, 176 nA at ss_hot and 103 nA at ff_hot with nominal devices, out of inp and equal and opposite in inn. It is the chopped charge of Cin and the choppers' junctions, and it flows through the sense lines, so a difference of the two lines' resistance appears as offset: 200 Ohm on one line and 1 kOhm on the other adds 23 to 34 uV (offset_unequal_lines above). Route the two sense lines alike; each 100 Ohm of difference costs 3 to 4 uV.
+
+With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck, on commit 31ad587, before the cells were drawn): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
 
 ![Step response at tt](doc/step_tt.png)
 
-The plot (doc/plot_step.py, from the tt record of the same run) shows the output and its period averages around the step. The downward spikes every microsecond are the ADC's kickback, since its sampling capacitors return to vdd/2 between tracks. Each settles within about 100 ns.
+The plot (doc/plot_step.py, from the tt record of the CI run on a0ba2f0) shows the output and its period averages around the step. The downward spikes every 2 us are the ADC's kickback as track rises, since its sampling capacitors return to vdd/2 between tracks, and the small upward spikes are the chopper edges. In that record the output is within 1.3 mV of its track-end value 100 ns after track rises and within 0.1 mV after 450 ns, well before track falls 500 ns after it rose.
 
 The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit cannot be simulated directly.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
+### Crossings
+
+signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh. In the CI run on a0ba2f0 it ended SIGNOFF PASS:
+
+| Row | Limit | Worst over the seven crossings |
+|---|---|---|
+| gain, 20 mV step | 19.6 to 20.4 V/V | 19.97 (ss_cold_rlow) to 20.20 (ff_hv_cold_rlow) |
+| gain_full_scale, 40 mV step | 19.6 to 20.4 V/V | 19.71 (ss_hot), 19.74 (ff_lv_hot_rhigh) |
+| headroom, 20 mV step | at least 50 mV | 84.8 (ss_hot_rlow and ss_cold_rlow) |
+| headroom_full_scale, 40 mV step | at least 50 mV | 80.5 (ss_hot) |
+| noise | at most 30 nV/rtHz | 19.72 (ss_hot_rlow) |
+| phase margins, differential and CMFB | at least 60 and 45 deg | 88.99 and 89.25 |
+| ota_gain | at least 80 dB | 86.11 (ff_lv_hot_rhigh) |
+| startup | at most 100 us | 13.26 |
+| vg_path_min | 0.3 to 3 GOhm | 0.61 to 1.12 |
+
+The full-scale gain is among the rows nearest their limits, 0.11 V/V above 19.6 at ss_hot with nominal devices.
+
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures below are from the schematic at commit 6b76c5b, through `signoff sim signoff/meiro_chop.toml step --corner tt,ss_cold`, the same for offset, `signoff sim signoff/meiro_chop.toml step offset --corner ff_hot`, `signoff sim signoff/meiro_chop.toml step --corner ss_hot --samples 0`, and `make sinad` at commit c3b505c.
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on a0ba2f0, except the SINAD, which is from `make sinad` on commit e1414f1 (the same circuits, benches and drawn cells).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Period-averaged gain, nominal devices | 20.176 | 19.870 | 18.907 | 20.230 |
-| Gain of the track-end samples (adc_gain), nominal devices | 20.137 | 20.053 | 19.180 | 20.169 |
-| adc_gain, 8 samples | 20.132 to 20.141 | 20.046 to 20.057 | not run | 20.165 to 20.174 |
-| Offset of the track-end samples (adc_offset_uv), 8 samples, worst of three common modes | 7.1 uV | 9.1 uV | not run | 8.2 uV |
-| Single sample from its period average at zero input (adc_deviation_mv), 8 samples | 1.2 to 12.4 mV | 1.2 to 11.8 mV | not run | 1.5 to 12.4 mV |
-| SINAD of the means of each period's two samples, 29.3 kHz sine of 39.5 mV peak at the taps, nominal devices | | 66.5 dB | | |
-| SINAD of the single samples, same run | | 65.1 dB | | |
+| Period-averaged gain, nominal devices | 20.143 | 19.905 | 19.952 | 20.198 |
+| Gain of the track-end samples (adc_gain), nominal devices | 20.123 | 20.063 | 20.081 | 20.152 |
+| Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 2.0 to 25.1 mV | 1.9 to 24.0 mV | 2.3 to 21.6 mV | 2.7 to 25.2 mV |
+| SINAD of the means of each period's two samples, 29.3 kHz sine of 38.7 A peak in the shunt, about 40 mV at the taps, nominal devices | | 77.3 dB | | |
+| SINAD of the single samples, same run | | 75.1 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
 
-The mean of a period's two samples cancels the triangular ripple, but not the chopper-edge residual, which has the same sign in both phases. At tt with nominal devices and 20 mV at the taps, the mean of the samples sits 3.2 mV (0.8%) above 399.5 mV, the value that the output settles to when the clock is stopped in ph1. The residual starts in the dead clock. When the input and feedback choppers open, their charge injection moves the floating plates of Cin and Cfb and leaves vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, integrates that error, and the output then carries about 19 mV that decays with the loop's time constant of 0.7 us, so 7% of it is left at the track end. Capacitance on the outputs does not reduce it (Design failures, ota). The residual is budgeted as a gain error of the samples of +0.8% at tt and +0.9% at ss_cold against the period-averaged gain, and adc_gain holds it within the specification's 2% at tt, ss_cold and ff_hot. At ss_hot the sampled gain fails with the period-averaged one, because the input pair keeps only 26 mV beyond Vdsat there.
+The mean of a period's two samples cancels the triangular ripple, but not the chopper-edge residual, which has the same sign in both phases. In runs on the schematic before the cells were drawn, the residual started in the dead clock. When the input and feedback choppers opened, their charge injection moved the floating plates of Cin and Cfb and left vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, integrated that error, and the output then carried about 19 mV that decayed with the loop's time constant of 0.7 us, so 7% of it was left at the track end. Capacitance on the outputs does not reduce it (Design failures, ota). The residual is budgeted as a gain error of the samples. Against the period-averaged gain, which the kickback spikes also move, the sampled gain differs by −0.1% at tt, −0.2% at ff_hot, +0.8% at ss_cold and +0.6% at ss_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ## Ports
 
@@ -138,24 +162,25 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
-The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold in about 8 minutes.
+The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
 
-CPU time of one run of each bench at tt, nominal devices, measured with `signoff sim ... --samples 0` on the 8-core machine that runs CI:
+Run time of each ngspice run at tt in the CI run on a0ba2f0, from the start of the run to its end, with one thread a run and eight runs at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move and unequal_lines with nominal devices, the others sample 1):
 
-| Bench | CPU time (s) |
+| Bench | Run time (s) |
 |---|---|
-| step (86 us) | 42 |
-| offset (three runs of 78 us) | 93 |
-| startup (160 us) | 58 |
-| rail_move (116 us) | 48 |
-| noise | 1.7 |
-| loop | 2.0 |
-| vg_dc | 1.3 |
-| chopper_ron | 1.5 |
+| step (86 us) | 74 |
+| offset (three transients of 78 us in one run) | 182 |
+| startup (160 us) | 126 |
+| rail_move (116 us) | 128 |
+| unequal_lines | 91 |
+| noise | 0.8 |
+| loop | 2.1 |
+| vg_dc | 0.2 |
+| chopper_ron | 0.4 |
 
-A whole sign-off run (at each corner nine step runs and eight offset runs of three transients, and the rest) took 534 s of wall time in CI on 8 cores, the planted fault included.
+In that run the ngspice runs of signoff/meiro_chop.toml took 10,735 s in all (offset 6,325 s, step 2,901 s, startup 553 s, rail_move 509 s, unequal_lines 340 s, the rest 106 s), those of signoff/crossings.toml 1,497 s and those of the three cells' own configurations 17 s. The whole of .ci/run, from the build to the tests, took 30 min 52 s of wall time: signoff/meiro_chop.toml 1,522 s (its planted fault 102 s), signoff/crossings.toml 197 s, the three cells' configurations 23 s, and the tests 84 s. That is about twice the 15 minutes aimed at; the offset bench's 36 runs of three transients take most of it.
 
 ## Layout
 
@@ -197,13 +222,13 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` wri
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's locked rows in signoff/meiro_chop.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also uses ngspice 45 with vlnggen, Verilator, GNU make and Python 3 with numpy, all found on the machine, and installs pytest, scipy and matplotlib from PyPI (requirements.txt).
+The project needs the sign-off command `signoff`, which judges every figure against the specification's locked rows in signoff/meiro_chop.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also uses ngspice 45 with vlnggen, Verilator, GNU make and Python 3 with numpy, all found on the machine, and installs pytest, scipy and matplotlib from PyPI (requirements.txt) into a virtual environment under build/venv, which also sees the system's numpy, so an externally managed system Python needs no change. Where python3 has no venv module or no numpy, .ci/run installs Debian's python3-venv and python3-numpy.
 
 On a fresh machine, these two commands do all of the set-up:
 
 ```
 make step    # builds the divider's cosimulation library and runs the step bench at tt
-make test    # installs the Python packages and runs the tests of the measurement scripts
+make test    # makes build/venv, installs the Python packages there and runs the tests of the measurement scripts
 ```
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`.
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. It passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on a0ba2f0).

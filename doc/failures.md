@@ -31,7 +31,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 ## benches
 
 - The period-averaged vg_p - vg_n of the first period after release read 2.9 to 3.1 mV at every corner and failed its 1 mV row. That period holds the loop's own settling from the release, and from the second period on the average is below 0.02 mV. Charge trapped at release would persist for the pseudo-resistors' time constant, so the figure is taken over the settled window at the end of the start-up run.
-- The step bench's margins were the least over the baseline, chopper edges included. There the cascode dips about 90 mV for a few hundred ns, so the crossings at ff, 1.62 V, 105 C read 32 mV with the poly low, while the pair's gain loss at ss_hot happens with the step applied. The margins are now read before the step and over the settled periods after it, leaving out 100 ns before and 600 ns after each ph1 edge, which also clears the ph2 edges one clock away. The worst margin in the crossings is then 92 mV.
+- The step bench's margins were the least over the baseline, chopper edges included. There the cascode dips about 90 mV for a few hundred ns, so the crossings at ff, 1.62 V, 105 C read 32 mV with the poly low, while the pair's gain loss at ss_hot happens with the step applied. The margins are now read before the step and over the settled periods after it, leaving out 100 ns before and 600 ns after each ph1 edge, which also clears the ph2 edges one clock away. The worst margin in the crossings was then 92 mV on the schematic, and is 84.8 mV (the tail, at ss with the poly low, 0 C and 105 C) with the drawn cells extracted in the CI run on a0ba2f0.
 - The input pair's drawn devices lose their names after extraction, so the step bench takes the pair's Vdsat from the bias replica of the pair, which runs at the same current density (81 mV against the pair's 83 mV at ss_hot).
 - A current probe in the shunt subcircuit, written as i(xshunt.vsense_p), stopped ngspice with 'no such function'. A voltage source inside a subcircuit is named v.xshunt.vsense_p.
 - The sense lines of w 0.14 and l 224 read 275 Ohm at tt and 527 Ohm at ss_hot, because res_generic_m1 narrows each side by about 0.019 um. At w 1 the same resistance needs l 1550 and spreads from 200 to 296 Ohm over the locked corners.
