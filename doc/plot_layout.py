@@ -1,7 +1,7 @@
 """Draw the cells that Magic wrote into build/layout as PNG files in doc/.
 
 Run with the Python that carries the klayout module, after make layout:
-    $PYTHON_EXE doc/plot_layout.py cap_array chopper
+    $PYTHON_EXE doc/plot_layout.py cap_array chopper input_pair
 """
 
 import pathlib
@@ -28,7 +28,7 @@ LAYERS = [
 ]
 
 
-def plot(cell, width=900):
+def plot(cell, size=900):
     gds = ROOT / "build" / "layout" / f"{cell}.gds"
     if not gds.is_file():
         sys.exit(f"{gds} is missing; run make layout first")
@@ -54,7 +54,11 @@ def plot(cell, width=900):
         view.insert_layer(view.end_layers(), properties)
 
     box = top.dbbox()
-    height = max(200, int(width * box.height() / box.width()))
+    # the longer side of the cell gets `size` pixels
+    if box.width() >= box.height():
+        width, height = size, max(200, int(size * box.height() / box.width()))
+    else:
+        width, height = max(200, int(size * box.width() / box.height())), size
     view.zoom_box(box.enlarged(db.DVector(box.width() * 0.02, box.height() * 0.02)))
     out = ROOT / "doc" / f"layout_{cell}.png"
     view.save_image(str(out), width, height)
