@@ -5,7 +5,7 @@ meiro-chop full-scale sine at the taps, read at the adc track ends
 .include circuits/meiro_chop.spice
 
 * 15 cycles in 128 chopping periods (29.3 kHz), coherent with the samples
-* 38.7 a peak gives 40 mv at the taps with the shunt at 1.033 mohm (ss_cold)
+* 38.7 a peak gives about 40.5 mv at the taps at ss_cold, where the step bench reads 20.90 mv for 20 a
 .param vcm=0.9 iamp=38.7 fsig={15 / (128 * 4u)} tend=542u
 
 * supplies and reference

@@ -149,7 +149,11 @@ Review of the first landing
 The first landing was run outside CI at the crossings of the specification's ranges, with full-scale
 inputs, with other routing and with the ADC read as it samples. The faults below came from those runs
 and from a review of the changes that they called for. The lock gained the corner ss_hot (ss, 1.62 V,
-105 C, resistors and capacitors high) for the first of them.
+105 C, resistors and capacitors high) for the first of them. The figures of the failing cases come
+from those runs, on the schematic of the first landing. The figures of the fixes come from
+``signoff sim`` on the schematic at the corner named, as doc/failures.md records them, and the stack
+budget in Q1 is worked from the operating point of that run. The rows that cover each fault are met
+in the CI run on a0ba2f0 that the README names, with the drawn cells extracted.
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,7 @@ The ADC reads the amplifier at the falling edges of chop_clock's track output. T
 | Period-averaged gain, nominal devices | 20.143 | 19.905 | 19.952 | 20.198 |
 | Gain of the track-end samples (adc_gain), nominal devices | 20.123 | 20.063 | 20.081 | 20.152 |
 | Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 2.0 to 25.1 mV | 1.9 to 24.0 mV | 2.3 to 21.6 mV | 2.7 to 25.2 mV |
-| SINAD of the means of each period's two samples, 29.3 kHz sine of 38.7 A peak in the shunt, about 40 mV at the taps, nominal devices | | 77.3 dB | | |
+| SINAD of the means of each period's two samples, 29.3 kHz sine of 38.7 A peak in the shunt, about 40.5 mV at the taps, nominal devices | | 77.3 dB | | |
 | SINAD of the single samples, same run | | 75.1 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
 
@@ -180,7 +180,7 @@ Run time of each ngspice run at tt in the CI run on a0ba2f0, from the start of t
 | vg_dc | 0.2 |
 | chopper_ron | 0.4 |
 
-In that run the ngspice runs of signoff/meiro_chop.toml took 10,735 s in all (offset 6,325 s, step 2,901 s, startup 553 s, rail_move 509 s, unequal_lines 340 s, the rest 106 s), those of signoff/crossings.toml 1,497 s and those of the three cells' own configurations 17 s. The whole of .ci/run, from the build to the tests, took 30 min 52 s of wall time: signoff/meiro_chop.toml 1,522 s (its planted fault 102 s), signoff/crossings.toml 197 s, the three cells' configurations 23 s, and the tests 84 s. That is about twice the 15 minutes aimed at; the offset bench's 36 runs of three transients take most of it.
+In that run the ngspice runs of signoff/meiro_chop.toml took 10,735 s in all (offset 6,325 s, step 2,901 s, startup 553 s, rail_move 509 s, unequal_lines 340 s, the rest 106 s), those of signoff/crossings.toml 1,497 s and those of the three cells' own configurations 17 s. The whole of .ci/run, from the build to the tests, took 30 min 52 s of wall time: signoff/meiro_chop.toml 1,522 s (its planted fault 102 s), signoff/crossings.toml 197 s, the three cells' configurations 23 s, and the tests 84 s. That is over the specification's aim of 30 minutes for CI, and the offset bench's 36 runs of three transients take most of it; signoff/pending lists it.
 
 ## Layout
 
@@ -201,15 +201,15 @@ The cap_array is a grid of 5 rows and 9 columns of 15.66 um MIM units inside a r
 | fb_p, fb_n | metal2 | north and south edges, centre column |
 | vss | metal4 | south-west corner of the dummy ring |
 
-Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml`, and the p and n sides agree within 0.08% in every sample. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
+Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml` in the CI run on a0ba2f0, and the p and n sides agree within 0.08% in every sample of that run. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
 
 ![cap_array layout](doc/layout_cap_array.png)
 
-The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the extracted netlist the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml`.
+The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the netlist that Magic extracts from the cell the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance of the extracted cell is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml` in the CI run on a0ba2f0.
 
 ![chopper layout](doc/layout_chopper.png)
 
-The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted).
+The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted) in the CI run on a0ba2f0.
 
 | Port | Layer | Place |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names the failure as it was met in simulation, its cause and the fix that is in the design. Every figure here comes from the schematic, through `signoff sim` of the project's benches or of scratch copies of them at the corner named, or from the sign-off run where that is said.
+Each entry names the failure as it was met in simulation, its cause and the fix that is in the design. Every figure here comes from `signoff sim` of the project's benches or of scratch copies of them at the corner named, or from the sign-off run where that is said. Under layout they come from the netlists that Magic extracts from the drawn cells, and elsewhere from the schematic unless the entry says otherwise.
 
 ## chopper
 
