@@ -10,7 +10,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step sinad test layout clean
+.PHONY: all build setup step sinad rejection test layout clean
 
 all: build
 
@@ -54,6 +54,13 @@ step: build
 # full-scale sine at ss_cold, outside CI
 sinad: build layout
 	signoff sim sweeps/meiro_chop_sweeps.toml sinad --corner ss_cold --out build/sinad
+
+# supply and core rail rejection at tt, outside CI
+# nominal devices leave the two halves equal, so that run shows only the numerical floor
+JOBS ?= 2
+rejection: build layout
+	signoff sim sweeps/meiro_chop_sweeps.toml rejection --corner tt --samples 0 --out build/rejection_nominal
+	signoff sim sweeps/meiro_chop_sweeps.toml rejection --corner tt --samples 8 -j $(JOBS) --out build/rejection
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests
