@@ -1,0 +1,9 @@
+# Datasheet
+
+Introduction.
+
+<!-- characteristics begin -->
+stale text
+<!-- characteristics end -->
+
+## Application notes
