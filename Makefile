@@ -10,7 +10,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step sinad rejection test layout clean
+.PHONY: all build setup step sinad rejection datasheet test layout clean
 
 all: build
 
@@ -61,6 +61,13 @@ JOBS ?= 2
 rejection: build layout
 	signoff sim sweeps/meiro_chop_sweeps.toml rejection --corner tt --samples 0 --out build/rejection_nominal
 	signoff sim sweeps/meiro_chop_sweeps.toml rejection --corner tt --samples 8 -j $(JOBS) --out build/rejection
+
+# tables and plots of doc/datasheet.md from a sign-off run of signoff/meiro_chop.toml, for example
+# make datasheet RUN="CI run on dfb703f" VALUES=/path/to/spec/values.csv LEAVE_OUT="dynamic_range model_agreement"
+VALUES ?= build/signoff/meiro_chop/spec/values.csv
+datasheet: setup
+	$(VENV_PYTHON) doc/characteristics.py $(VALUES) --run "$(RUN)" $(if $(LEAVE_OUT),--leave-out $(LEAVE_OUT))
+	$(VENV_PYTHON) doc/plot_characteristics.py $(VALUES) --run "$(RUN)"
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests
