@@ -1,0 +1,55 @@
+// reference model of chop_clock for the testbench, not for synthesis
+module chop_clock_reference (
+    input  logic clk,
+    input  logic rst_n,
+    output logic ph1,
+    output logic ph2,
+    output logic settle,
+    output logic track
+);
+
+    localparam int SYNC_CLOCKS   = 2;
+    localparam int SETTLE_CLOCKS = 64;
+    localparam int PERIOD        = 64;
+
+    // settle falls on this clock after the release of rst_n, with both phases still high
+    localparam int SETTLE_END = SYNC_CLOCKS + SETTLE_CLOCKS;
+
+    // the first chopping clock, count 0 of the first period
+    localparam int CHOP_START = SETTLE_END + 1;
+
+    // ph1, ph2 and track at each count of a chopping period
+    logic [2:0] period_table [PERIOD];
+
+    initial begin
+        for (int count = 0; count < PERIOD; count++) begin
+            period_table[count][2] = count >= 1 && count <= 31;
+            period_table[count][1] = count >= 33 && count <= 63;
+            period_table[count][0] = (count >= 23 && count <= 30) || (count >= 55 && count <= 62);
+        end
+    end
+
+    // clocks since the release of rst_n
+    int clocks;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            clocks <= 0;
+        else if (clocks < CHOP_START + PERIOD - 1)
+            clocks <= clocks + 1;
+        else
+            clocks <= CHOP_START;
+    end
+
+    function automatic logic [3:0] expected(int elapsed);
+        if (elapsed < SETTLE_END)
+            return 4'b1110;
+        else if (elapsed == SETTLE_END)
+            return 4'b0110;
+        else
+            return {1'b0, period_table[elapsed - CHOP_START]};
+    endfunction
+
+    assign {settle, ph1, ph2, track} = expected(clocks);
+
+endmodule

@@ -1,0 +1,65 @@
+`timescale 1ns / 1ps
+
+module chop_clock_reset_tb;
+
+    localparam real HALF_PERIOD = 31.25;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    wire  ph1, ph2, settle, track;
+
+    chop_clock dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .ph1    (ph1),
+        .ph2    (ph2),
+        .settle (settle),
+        .track  (track)
+    );
+
+    always #(HALF_PERIOD) clk = !clk;
+
+    bit armed = 0;
+    int edges = 0;
+    int unknowns = 0;
+
+    // stimulus
+    // rst_n stays high from power-up for three clocks, so every register starts
+    // unknown and only the reset can clear it.
+    initial begin
+        repeat (3) @(posedge clk);
+        #17.3;
+        rst_n = 1'b0;
+        armed = 1;
+
+        repeat (3) @(posedge clk);
+        #40.1;
+        rst_n = 1'b1;
+
+        // through settle and four chopping periods, then a reset shorter than a clock
+        repeat (330) @(posedge clk);
+        #11.7;
+        rst_n = 1'b0;
+        #2.4;
+        rst_n = 1'b1;
+
+        repeat (200) @(posedge clk);
+        #1;
+        $display("edges checked: %0d", edges);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+    // outputs at both clock edges, before the registers update
+    wire [3:0] outputs = {ph1, ph2, settle, track};
+
+    always @(clk) begin
+        if (armed) begin
+            edges++;
+            for (int index = 0; index < 4; index++)
+                if ($isunknown(outputs[index]))
+                    unknowns++;
+        end
+    end
+
+endmodule
