@@ -10,7 +10,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step sinad test layout clean
+.PHONY: all build setup step sinad model-records test layout clean
 
 all: build
 
@@ -54,6 +54,17 @@ step: build
 # full-scale sine at ss_cold, outside CI
 sinad: build layout
 	signoff sim sweeps/meiro_chop_sweeps.toml sinad --corner ss_cold --out build/sinad
+
+# the model's long records at tt, outside CI: noise spectrum, transfer function, offset over 30 samples
+MODEL_JOBS ?= 2
+model-records: build layout setup
+	rm -rf build/model
+	mkdir -p build/model
+	signoff sim signoff/meiro_chop.toml model --corner tt -j $(MODEL_JOBS) --out build/model_run
+	cp build/model_run/spec/model/tt/noise_spectrum.csv build/model_run/spec/model/tt/transfer.csv build/model/
+	signoff sim signoff/meiro_chop.toml model --corner tt --samples 30 -j $(MODEL_JOBS) --out build/model_samples
+	$(VENV_PYTHON) model/collect_offsets.py build/model_samples > build/model/offsets.csv
+	$(VENV_PYTHON) doc/plot_model.py build/model doc
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests
