@@ -24,7 +24,7 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vin g_p hold_p dc 0 ac 1
 
 * bench-only dc fixture
-* each gate returns to vcmi plus half the output difference, negative, through 1 gohm and 1 uf.
+* the p gate returns to vcmi + (outn - outp)/2 and the n gate to vcmi + (outp - outn)/2, through 1 gohm and 1 uf.
 * the fixture takes no common mode from the outputs, which would close a positive loop through the gates.
 * gains are read as the ota's own output over its own input, and noise is referred to vin in series
 * with the gate, so neither figure depends on this loop.

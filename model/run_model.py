@@ -139,6 +139,7 @@ def main():
                 "line_drop_pct": model.line_drop_pct(inputs["input_rline_ohm"], edges["line"], INPUT_STEP),
                 "bandwidth_khz": bandwidth / 1e3, "tau_us": tau * 1e6, "settling_k": model.settling_factor(tau),
                 "gain": gain, "gain_err_pct": model.gain_error_pct(gain)}
+    figures["chopper_term_pct"] = figures["edge_term_pct"] - figures["line_drop_pct"]
 
     # offset and ripple
     edge_offset = model.edge_offset(edges["quiet"], slope_input)
@@ -150,7 +151,6 @@ def main():
                 "vos_ota_raw_mv": stage["stage_vos_raw_v"] * 1e3, "ripple_mv": ripple * 1e3}
 
     write_records(folder, stage_sweep, attenuation, math.hypot(terms["chopper"], terms["lines"]), gain, bandwidth)
-    figures["chopper_term_pct"] = figures["edge_term_pct"] - figures["line_drop_pct"]
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is not finite")

@@ -35,6 +35,8 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The input pair's drawn devices lose their names after extraction, so the step bench takes the pair's Vdsat from the bias replica of the pair, which runs at the same current density (81 mV against the pair's 83 mV at ss_hot).
 - A current probe in the shunt subcircuit, written as i(xshunt.vsense_p), stopped ngspice with 'no such function'. A voltage source inside a subcircuit is named v.xshunt.vsense_p.
 - The sense lines of w 0.14 and l 224 read 275 Ohm at tt and 527 Ohm at ss_hot, because res_generic_m1 narrows each side by about 0.019 um. At w 1 the same resistance needs l 1550 and spreads from 200 to 296 Ohm over the locked corners.
+- The model's first-stage bench first returned each gate to vcmi plus the opposite output's offset from vdd/2. That also fed the output common mode back to both gates, a positive loop through the pair, and with signoff's start-up file ngspice found an operating point with the pair nearly off (gm1 12 uS, the OTA's gain 67 dB against 90 dB). The fixture now returns half the output difference alone.
+- The model's input bench first drove Cin and Cfb in quadrature in one .ac run, through the sense lines and the choppers. Through their resistance the Cin current has a real part, which read as 70 fF of extra Cfb (0.592 pF against 0.522 pF). Each capacitor is now taken in its own run, from the virtual-ground current over its own plate's voltage.
 
 ## layout
 
