@@ -16,6 +16,10 @@ rline_n cm inn sky130_fd_pr__res_generic_m1 w=1 l=1550
 xcline_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+* a copy of one sense line at 1 v, for its resistance at the corner's temperature
+vprobe probe_line 0 1
+rprobe probe_line 0 sky130_fd_pr__res_generic_m1 w=1 l=1550
+
 * outputs at vdd/2
 vhalf half 0 {vdd/2}
 vout half outp dc 0 ac 0
@@ -33,7 +37,7 @@ vvg_n vg_n 0 dc {vdd/2} ac 0
 option sparse
 set filetype=ascii
 op
-let rline = @rline_p[r]
+let rline = 1 / abs(i(vprobe))
 echo "input_rline_ohm = $&rline"
 
 * noise of the input path and of the feedback path at 250 khz
