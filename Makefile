@@ -10,7 +10,7 @@ COSIM_DIR := build/chop_clock
 COSIM_LIB := build/chop_clock.so
 COSIM_SOURCES := rtl/chop_clock_cosim.sv rtl/chop_clock.sv
 
-.PHONY: all build setup step sinad rejection datasheet test layout clean
+.PHONY: all build setup step sinad rejection datasheet model-records test layout clean
 
 all: build
 
@@ -68,6 +68,17 @@ VALUES ?= build/signoff/meiro_chop/spec/values.csv
 datasheet: setup
 	$(VENV_PYTHON) doc/characteristics.py $(VALUES) --run "$(RUN)" $(if $(LEAVE_OUT),--leave-out $(LEAVE_OUT))
 	$(VENV_PYTHON) doc/plot_characteristics.py $(VALUES) --run "$(RUN)"
+
+# the model's long records at tt, outside CI: noise spectrum, transfer function, offset over 30 samples
+MODEL_JOBS ?= 2
+model-records: build layout setup
+	rm -rf build/model
+	mkdir -p build/model
+	signoff sim signoff/meiro_chop.toml model --corner tt -j $(MODEL_JOBS) --out build/model_run
+	cp build/model_run/spec/model/tt/noise_spectrum.csv build/model_run/spec/model/tt/transfer.csv build/model/
+	signoff sim signoff/meiro_chop.toml model --corner tt --samples 30 -j $(MODEL_JOBS) --out build/model_samples
+	$(VENV_PYTHON) model/collect_offsets.py build/model_samples > build/model/offsets.csv
+	$(VENV_PYTHON) doc/plot_model.py build/model doc
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests
