@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each fault below was
-worked with numbers at its failing case. The fixes are in the design, and the last column names the
+The plan was read against the specification in independent reviews. Each fault below was worked
+with numbers at its failing case. The fixes are in the design, and the last column names the
 bench, row or test that shows each one. Rows of the project's own configuration are named as
 ``bench.figure``. Every figure here is from the schematic, in the sign-off run or in the scratch run
 that is named beside it.
@@ -85,14 +85,16 @@ First review of the plan
      - moderate
      - gm1 at least 300 uS a side, L at least 1 um, loads with gm2/gm1 at most 0.3 and a flicker
        corner below 10 kHz. The model takes its noise densities from the blocks' .noise.
-     - ``noise.vn_nv`` at every corner with 8 samples.
+     - ``noise.vn_nv`` at every corner with 8 samples; ``model.noise_err_pct`` (model_agreement,
+       at most 15%) at tt, and ``model.vn_nv`` (at most 30 nV/rtHz) at every corner, with the pair,
+       loads, choppers and sense lines printed apart.
    * - R9
      - Offset transients are 64 us or more, three to a run, and a fault aimed at a sampled row
        reruns it at every corner and sample.
      - moderate
      - Faults are aimed at function_tt, noise, the model or a drawn block's own row. Each bench's
        CPU time is measured.
-     - CPU times in the README and the wall time of CI's sign-off run.
+     - CPU times in the README and the wall time of CI with every fault in place.
 
 Second review of the plan
 -------------------------
