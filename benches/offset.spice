@@ -5,7 +5,8 @@ meiro-chop residual offset at 0.6, 0.9 and 1.2 V common mode, each run closed by
 .include circuits/meiro_chop.spice
 
 * inputs shorted through the idle shunt until the closing step
-.param vcm=0.9 tstep=54.2u tend=78u
+* the closing step is read over the two periods that start 7 us after it, past the slowest settling
+.param vcm=0.9 tstep=54.2u tend=70u
 
 * supplies and reference
 vdd vdd 0 {vdd}
