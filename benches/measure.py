@@ -150,6 +150,17 @@ def check_toggling(periods, start, stop, what):
         raise MeasureError(f"ph1 stops toggling {what}")
 
 
+def record_window(record, lead, count, what):
+    """The first count whole periods that start lead after settle falls, with ph1 toggling through them."""
+    release = settle_release(record["time"], record["settle"])
+    periods = chop_periods(record["time"], record["ph1"], release)
+    window = periods[periods[:, 0] >= release + lead][:count]
+    if len(window) < count:
+        raise MeasureError(f"{len(window)} whole periods after the lead-in, not {count}")
+    check_toggling(window, window[0, 0], window[-1, 1], what)
+    return window
+
+
 # averages
 
 def window_mean(time, values, start, stop):

@@ -41,12 +41,7 @@ def main():
     record = measure.read_record(measure.record_path("rejection.dat"), COLUMNS)
     time = record["time"]
 
-    release = measure.settle_release(time, record["settle"])
-    periods = measure.chop_periods(time, record["ph1"], release)
-    window = periods[periods[:, 0] >= release + LEAD][:PERIODS]
-    if len(window) < PERIODS:
-        raise measure.MeasureError(f"{len(window)} whole periods after the lead-in, not {PERIODS}")
-    measure.check_toggling(window, window[0, 0], window[-1, 1], "in the rejection window")
+    window = measure.record_window(record, LEAD, PERIODS, "in the rejection window")
 
     # sources and output at both tones, from the period averages
     tones = (SUPPLY_CYCLES, RAIL_CYCLES)

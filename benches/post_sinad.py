@@ -11,12 +11,7 @@ def main():
     record = measure.read_record(measure.record_path("sinad.dat"))
     time = record["time"]
 
-    release = measure.settle_release(time, record["settle"])
-    periods = measure.chop_periods(time, record["ph1"], release)
-    window = periods[periods[:, 0] >= release + LEAD][:PERIODS]
-    if len(window) < PERIODS:
-        raise measure.MeasureError(f"{len(window)} whole periods after the lead-in, not {PERIODS}")
-    measure.check_toggling(window, window[0, 0], window[-1, 1], "in the sine window")
+    window = measure.record_window(record, LEAD, PERIODS, "in the sine window")
 
     # the taps must carry the coherent tone
     taps = measure.period_means(time, record["vtap"], window)

@@ -214,24 +214,31 @@ def write_record(path, record, columns=None, digits=10):
         handle.write("\n".join(lines) + "\n")
 
 
-def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, duration=542e-6, seed=3):
-    """A tap sine from t = 0, with a third harmonic of this peak added at the output."""
+def chopping_record(duration, ripple, seed):
+    """Time grid, logic and triangular ripple of a record that chops from the first release on."""
     rises = ph1_rises(RELEASE, duration)
     settle_pts, ph1_pts = logic_points(RELEASE, duration)
     ripple_pts = ripple_points(rises, duration, ripple)
     track_pts = track_points(RELEASE, duration)
     corners = [p[0] for group in (settle_pts, ph1_pts, ripple_pts, track_pts) for p in group]
     time = time_grid(duration, corners, seed)
+    return time, {"ph1": evaluate(time, ph1_pts), "settle": evaluate(time, settle_pts),
+                  "track": evaluate(time, track_pts), "ripple": evaluate(time, ripple_pts)}
+
+
+def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, duration=542e-6, seed=3):
+    """A tap sine from t = 0, with a third harmonic of this peak added at the output."""
+    time, chopping = chopping_record(duration, ripple, seed)
 
     phase = 2 * np.pi * frequency * time
     vtap = amplitude * np.sin(phase)
     return {
         "time": time,
         "vtap": vtap,
-        "vout": gain * vtap + harmonic * np.sin(3 * phase) + evaluate(time, ripple_pts),
-        "ph1": evaluate(time, ph1_pts),
-        "settle": evaluate(time, settle_pts),
-        "track": evaluate(time, track_pts),
+        "vout": gain * vtap + harmonic * np.sin(3 * phase) + chopping["ripple"],
+        "ph1": chopping["ph1"],
+        "settle": chopping["settle"],
+        "track": chopping["track"],
         "idd": np.full_like(time, 210e-6),
     }
 
@@ -239,12 +246,7 @@ def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0,
 def rejection_record(supply_out, rail_out, supply_peak=20e-3, rail_peak=10e-3, supply_hz=3 / (16 * PERIOD),
                      rail_hz=2 / (16 * PERIOD), offset=0.1e-3, drift=2e-3, ripple=5e-3, duration=92e-6, seed=4):
     """Sines on the supply and the rail, each reaching the output with this peak, over a drifting offset."""
-    rises = ph1_rises(RELEASE, duration)
-    settle_pts, ph1_pts = logic_points(RELEASE, duration)
-    ripple_pts = ripple_points(rises, duration, ripple)
-    track_pts = track_points(RELEASE, duration)
-    corners = [p[0] for group in (settle_pts, ph1_pts, ripple_pts, track_pts) for p in group]
-    time = time_grid(duration, corners, seed)
+    time, chopping = chopping_record(duration, ripple, seed)
 
     supply = np.sin(2 * np.pi * supply_hz * time + 0.4)
     rail = np.sin(2 * np.pi * rail_hz * time + 1.1)
@@ -252,10 +254,10 @@ def rejection_record(supply_out, rail_out, supply_peak=20e-3, rail_peak=10e-3, s
         "time": time,
         "vtap": np.zeros_like(time),
         "vout": offset + drift * time / duration + supply_out * supply + rail_out * rail
-        + evaluate(time, ripple_pts),
-        "ph1": evaluate(time, ph1_pts),
-        "settle": evaluate(time, settle_pts),
-        "track": evaluate(time, track_pts),
+        + chopping["ripple"],
+        "ph1": chopping["ph1"],
+        "settle": chopping["settle"],
+        "track": chopping["track"],
         "idd": np.full_like(time, 184e-6),
         "vsup": VDD + supply_peak * supply,
         "vrail": 0.9 + rail_peak * rail,
