@@ -19,7 +19,7 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-The figures below come from one run of .ci/run on commit a0ba2f0 in a clean clone with an empty HOME (the CI run on a0ba2f0). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). The run ended SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open.
+The figures below come from one run of .ci/run on commit b09711c in a clean clone with an empty HOME (the CI run on b09711c). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). The run ended SIGNOFF PASS. The stretch row offset_10uv, which gates nothing, is missed at ss_hot and stays in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -35,8 +35,19 @@ The figures below come from one run of .ci/run on commit a0ba2f0 in a clean clon
 | Start-up from the supply ramp (startup) | at most 100 us | 13.26 | 13.26 | 13.26 | 13.26 | met |
 | Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.71 | | | | met |
 | Residual offset, stretch (offset_10uv) | at most 10 uV | 8.26 | 9.31 | 11.32 | 8.30 | missed at ss_hot (4 of 96 values above 10 uV), printed in signoff/pending |
-| Dynamic range (dynamic_range), model agreement (model_agreement) | | | | | | not built (the model) |
-| Logic bench and flow rows | | | | | | not built |
+| Dynamic range, ±40 mV sine over the noise in 40 kHz, model (dynamic_range) | at least 66 dB | 79.23 | 79.58 | 77.39 | 77.65 | met |
+| Model's noise floor against the transistor estimate (model_agreement) | at most 15% | 0.41 | 0.35 | 0.31 | 0.47 | met; the row judges tt, the others are printed by the model bench |
+
+The divider's rows run once, with no analog corner:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Mismatches against the reference model (logic_failures) | 0 | 0 | met |
+| Clock cycles compared (logic_checked) | at least 256 | 4096 | met |
+| Outputs X or Z at a clock edge after reset (logic_reset_unknowns) | 0 | 0 | met |
+| Worst setup slack of the routed divider, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 9.982 ns | met |
+| Worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.208 ns | met |
+| Routing DRC and antenna violations (flow_violations) | 0 | 0 | met |
 
 The settling and start-up figures are counted in whole chopping periods of 4 us from the release of settle, so 3.0 us is the first period after the step and 13.26 us the end of the first period after the release. 13.26 us is the least that the start-up post can report, so the figure cannot rank the corners, and the bias start-up is not measured at a finer resolution.
 
@@ -56,6 +67,7 @@ Rows of the project's own configuration, in the same run:
 | rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 20.082 | 19.965 | 19.957 | 20.156 | met |
 | adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.119 to 20.133 | 20.060 to 20.074 | 20.076 to 20.093 | 20.148 to 20.162 | met |
 | adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 4.81 | 5.41 | 8.86 | 6.05 | met |
+| model_noise, the model's noise floor at 250 kHz, estimate | at most 30 nV/rtHz | 15.82 | 15.20 | 19.50 | 18.93 | met |
 
 The least margin of each part of the stack over the 8 samples, in mV: tail 113.8, 127.5, 132.7 and 93.5 at tt, ss_cold, ss_hot and ff_hot; cascode 110.9, 98.4, 116.8 and 117.5; the pair's worse side 405.4, 237.4, 127.3 and 562.0; the loads 537.0, 583.5, 471.8 and 452.3. Among the locked corners the tail has its least margin at ff_hot, the cascode at ss_cold and the pair at ss_hot. Among the crossings below the tail has 84.8 mV at ss with the resistors low (0 C and 105 C), and the pair 80.5 mV with the 40 mV step at ss_hot.
 
@@ -73,7 +85,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ### Crossings
 
-signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh. In the CI run on a0ba2f0 it ended SIGNOFF PASS:
+signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh. In the CI run on b09711c it ended SIGNOFF PASS:
 
 | Row | Limit | Worst over the seven crossings |
 |---|---|---|
@@ -91,7 +103,7 @@ The full-scale gain is among the rows nearest their limits, 0.11 V/V above 19.6 
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on a0ba2f0, except the SINAD, which is from `make sinad` on commit e1414f1 (the same circuits, benches and drawn cells).
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on b09711c, except the SINAD, which is from `make sinad` on commit e1414f1 (the same circuits, benches and drawn cells).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -103,6 +115,38 @@ The ADC reads the amplifier at the falling edges of chop_clock's track output. T
 | Largest single sample in that run | | 0.80 V | | |
 
 The mean of a period's two samples cancels the triangular ripple, but not the chopper-edge residual, which has the same sign in both phases. In runs on the schematic before the cells were drawn, the residual started in the dead clock. When the input and feedback choppers opened, their charge injection moved the floating plates of Cin and Cfb and left vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, integrated that error, and the output then carried about 19 mV that decayed with the loop's time constant of 0.7 us, so 7% of it was left at the track end. Capacitance on the outputs does not reduce it (Design failures, ota). The residual is budgeted as a gain error of the samples. Against the period-averaged gain, which the kickback spikes also move, the sampled gain differs by −0.1% at tt, −0.2% at ff_hot, +0.8% at ss_cold and +0.6% at ss_hot, and adc_gain holds it within the specification's 2% at every corner.
+
+### Model
+
+The model (model/meiro_chop_model.py) writes offset, gain error and noise as sums of terms whose parameters come from block simulations at the same corner. model/run_model.py runs those simulations as the command bench model, through the netlists that signoff supplies, with the drawn cells extracted. benches/model_stage.spice holds the first stage (input_pair, ota, cmfb and bias) with the phases held and gives the gate-referred `.noise` of the pair, loads and tail, the OTA's open-loop gain and unity-gain frequency, gm1 and the OTA's raw offset. benches/model_input.spice holds the sense lines, both choppers and the cap_array, and gives Cin, Cfb, the line resistance and the noise of the lines and choppers. benches/model_edges.spice is a 5 us transient of the chopper edges into the input pair, which gives the charge that the edges inject and the input's average current. Cp is the wiring of the extracted cap_array and input_pair at the virtual ground plus the pair's gate capacitance. The model also runs benches/noise.spice, the transistor estimate that model_agreement compares it with.
+
+| Figure, model bench in the CI run on b09711c | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Cin/Cfb of the extracted cap_array | 20.037 | 20.033 | 20.033 | 20.041 |
+| Cp, fF | 891 | 913 | 851 | 846 |
+| Attenuation (Cin + Cfb + Cp)/Cin | 1.135 | 1.128 | 1.122 | 1.141 |
+| Input-referred noise at 250 kHz of the pair, loads, choppers and sense lines, nV/rtHz | 10.0, 11.6, 2.25, 2.57 | 9.28, 10.9, 4.06, 2.56 | 12.0, 14.1, 4.17, 3.52 | 12.1, 14.0, 1.99, 2.94 |
+| Noise floor at 250 kHz, model (vn_nv), nV/rtHz | 15.82 | 15.20 | 19.50 | 18.93 |
+| Transistor estimate, `.noise` of the whole amplifier, nV/rtHz | 15.88 | 15.25 | 19.56 | 19.02 |
+| Flicker corner of the held first stage, kHz | 34.6 | 34.8 | 24.1 | 26.4 |
+| Noise in 40 kHz after period averaging, uV rms | 3.09 | 2.97 | 3.82 | 3.71 |
+| Dynamic range, dB | 79.23 | 79.58 | 77.39 | 77.65 |
+| OTA open-loop gain, dB | 90.25 | 89.04 | 84.24 | 89.78 |
+| Choppers' edge charge, input's current through the lines, finite loop gain, % of gain | +0.45, −0.22, −0.07 | +0.29, −0.26, −0.08 | +0.24, −0.36, −0.14 | +0.45, −0.20, −0.07 |
+| Gain, model | 20.070 | 20.023 | 19.982 | 20.078 |
+| Gain, step bench, nominal devices (function) | 20.143 | 19.905 | 19.952 | 20.198 |
+| Input's average current, model and step bench, nA | 108, 108 | 121, 126 | 121, 176 | 95, 103 |
+| Offset of the chopper edges, nominal devices, uV | −1.54 | −1.45 | −1.43 | −1.69 |
+
+Both noise figures are estimates, since ngspice has no periodic noise analysis. The model's floor is the sum of the blocks' densities at 250 kHz, where the held amplifier sees the white and flicker sources that chopping moves to baseband. For the dynamic range it adds the first stage's flicker noise folded down from the odd harmonics of 250 kHz and weights the band by the sinc response of the period average. The first stage's flicker corner is 24 to 35 kHz, above the 10 kHz that the plan aimed at, and its folded part adds 5.3 to 5.8 nV/rtHz at 250 kHz. The floor still holds 30 nV/rtHz at every corner.
+
+The settled gain at tt of about 20.09, read just before a chopper edge, is the capacitor ratio of 20.037 (+0.18%) raised by the charge that the choppers inject at each edge in proportion to the signal (+0.45%), and lowered by the input's average current through the 200 Ohm sense lines (−0.22%) and by the finite loop gain (−0.07%), which gives 20.070. The edge charge is thus the largest term. The period-averaged gain of 20.143 also holds the transient that each edge leaves at the output, which the model leaves out because its feedback chopper is driven from ideal sources, so the model reads 0.36% below the step bench at tt. No run separates that term. Over the four corners the model lies −0.6% (ff_hot) to +0.6% (ss_cold) from the step bench.
+
+With nominal devices the OTA's raw offset is zero, so the model's triangular ripple, gm1 times the raw offset times the half period over the Miller capacitance, is zero too. The step bench's 0.71 mV at tt with nominal devices does not come from that ripple. It includes the small spikes at the chopper edges that the step plot below shows. Over 30 mismatch samples at tt (`make model-records` on b09711c) the model gives a raw offset of −1.37 to +1.47 mV and a ripple of 0.24 to 96.7 mV, against 5.3 to 55.1 mV over the step bench's 8 samples at tt in the CI run on b09711c. The same run gives a residual offset of −9.99 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 8.26 uV in the offset bench's 8 samples. Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
+
+`make model-records` also writes the records that are too long for CI: the input-referred noise spectrum from 1 Hz to 1 MHz and the transfer function to 250 kHz at tt, and the offsets of the 30 samples, under build/model/. doc/plot_model.py draws them.
+
+![Input-referred noise, model](doc/model_noise.png)
 
 ## Ports
 
@@ -141,7 +185,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | cmfb | circuits/cmfb.spice | continuous-time CMFB amplifier sensing the outputs through 4 MOhm and comparing with vdd/2 |
 | bias | circuits/bias.spice | NMOS mirror from the 10 uA reference, tail and cascode gates, the pseudo-resistor current, and vcmi from a replica of the pair and tail |
 | meiro_chop | circuits/meiro_chop.spice | the top level, instances only |
-| chop_clock | rtl/chop_clock.sv | divide-by-64 counter with one clock of dead time and the settle sequence |
+| chop_clock | rtl/chop_clock.sv, flow/chop_clock/ | divide-by-64 counter with one clock of dead time, the settle sequence and the ADC track window, and its flow on sky130_fd_sc_hd |
 
 ## Benches
 
@@ -159,28 +203,51 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | cap_ratio | benches/cap_ratio.spice | ratio of each side, side_mismatch_pct, and the four capacitances in pF |
 | pair_offset | benches/pair_offset.spice | vos_mv of the input pair with its drains held level |
 | sinad | benches/sinad.spice, post benches/post_sinad.py | sinad_db of the period means and sinad_single_db, at ss_cold outside CI |
+| rejection | benches/rejection.spice, post benches/post_rejection.py | psrr_db and rail_rejection_db with the output at each tone, at tt outside CI |
+| model | command model/run_model.py, decks benches/model_stage.spice, model_input.spice, model_edges.spice and noise.spice | vn_nv with its terms, noise_err_pct, dr_db, gain with its terms, vos_uv, ripple_mv |
+| logic | command benches/logic.sh, testbenches rtl/chop_clock_tb.sv (against rtl/chop_clock_reference.sv) and rtl/chop_clock_reset_tb.sv in Icarus | failures, checked, unknowns |
+| flow | command benches/flow.sh, flow/chop_clock/, parser benches/flow_figures.py | setup_slack_ns, hold_slack_ns, violations |
 
 The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
 The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
 
+The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all four outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
+
+The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. The least setup slack is that of the rst_n bound (9.98 ns at the fast corner). The outputs keep 47.7 ns and the recovery of the registers from the synchronized reset 60.2 ns at the slow corner, and the least hold slack, 0.21 ns at the fast corner, is the removal check of that reset. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
+
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
 
-Run time of each ngspice run at tt in the CI run on a0ba2f0, from the start of the run to its end, with one thread a run and eight runs at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move and unequal_lines with nominal devices, the others sample 1):
+Run time of each run at tt in the CI run on b09711c, from the start of the run to its end, with one thread a run and eight runs of the main configuration at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
 
 | Bench | Run time (s) |
 |---|---|
-| step (86 us) | 74 |
-| offset (three transients of 78 us in one run) | 182 |
-| startup (160 us) | 126 |
-| rail_move (116 us) | 128 |
-| unequal_lines | 91 |
+| step (86 us) | 71 |
+| offset (three transients of 70 us in one run) | 153 |
+| startup (160 us) | 114 |
+| rail_move (116 us) | 92 |
+| unequal_lines | 67 |
+| model (five block simulations and the whole amplifier's .noise) | 20 |
+| flow (the stock flow, extraction and timing at two corners, two threads) | 72 |
+| logic | 0.1 |
 | noise | 0.8 |
-| loop | 2.1 |
+| loop | 1.7 |
 | vg_dc | 0.2 |
-| chopper_ron | 0.4 |
+| chopper_ron | 0.6 |
 
-In that run the ngspice runs of signoff/meiro_chop.toml took 10,735 s in all (offset 6,325 s, step 2,901 s, startup 553 s, rail_move 509 s, unequal_lines 340 s, the rest 106 s), those of signoff/crossings.toml 1,497 s and those of the three cells' own configurations 17 s. The whole of .ci/run, from the build to the tests, took 30 min 52 s of wall time: signoff/meiro_chop.toml 1,522 s (its planted fault 102 s), signoff/crossings.toml 197 s, the three cells' configurations 23 s, and the tests 84 s. A second CI run, on dfb703f, gave the same figures in every configuration and took 29 min 29 s. Both sit at the specification's aim of 30 minutes for CI with no margin, and the offset bench's 36 runs of three transients take most of the time; signoff/pending lists it.
+In that run the runs of signoff/meiro_chop.toml took 8,878 s in all (offset 4,925 s, step 2,626 s, startup 451 s, rail_move 368 s, unequal_lines 262 s, model 82 s, flow 72 s, the rest 92 s). The whole of .ci/run, from the build to the tests, took 22 min 10 s of wall time, within the specification's aim of 30 minutes. signoff/meiro_chop.toml took 1,248 s, of which its four planted faults took 79 s. The crossings, the three cells' configurations and the tests ran beside it at the lowest priority and ended 58 s after it, so their own run times in that run mostly measure the wait for a free core.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, which must then fail the named row or check.
+
+| Fault | Slip | Kind | Caught by, in the CI run on b09711c |
+|---|---|---|---|
+| tests/faults/feedback_phases_swapped.patch | the feedback chopper's phases swapped | circuit | function_tt, 0.055 V/V |
+| tests/faults/first_stage_loads_short.patch | the first-stage loads written with l 1.13 in place of 11.3 | circuit, a figure of the model | model_noise, 33.05 to 38.65 nV/rtHz at the four corners |
+| tests/faults/cap_array_n_straps_shifted.patch | the top row of Cin_n units left unconnected | layout | LVS in signoff/cap_array.toml |
+| tests/faults/ph2_dead_time_removed.patch | ph2 rising on the clock on which ph1 falls | logic | logic_failures, 190 |
+| tests/faults/track_not_reset.patch | track left out of the reset | logic | logic_reset_unknowns, 12 |
 
 ## Layout
 
@@ -201,15 +268,15 @@ The cap_array is a grid of 5 rows and 9 columns of 15.66 um MIM units inside a r
 | fb_p, fb_n | metal2 | north and south edges, centre column |
 | vss | metal4 | south-west corner of the dummy ring |
 
-Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml` in the CI run on a0ba2f0, and the p and n sides agree within 0.08% in every sample of that run. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
+Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml` in the CI run on b09711c, and the p and n sides agree within 0.08% in every sample of that run. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
 
 ![cap_array layout](doc/layout_cap_array.png)
 
-The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the netlist that Magic extracts from the cell the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance of the extracted cell is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml` in the CI run on a0ba2f0.
+The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the netlist that Magic extracts from the cell the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance of the extracted cell is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml` in the CI run on b09711c.
 
 ![chopper layout](doc/layout_chopper.png)
 
-The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted) in the CI run on a0ba2f0.
+The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted) in the CI run on b09711c.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -222,13 +289,22 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` wri
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's locked rows in signoff/meiro_chop.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also uses ngspice 45 with vlnggen, Verilator, GNU make and Python 3 with numpy, all found on the machine, and installs pytest, scipy and matplotlib from PyPI (requirements.txt) into a virtual environment under build/venv, which also sees the system's numpy, so an externally managed system Python needs no change. Where python3 has no venv module or no numpy, .ci/run installs Debian's python3-venv and python3-numpy.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's locked rows in signoff/meiro_chop.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also uses ngspice 45 with vlnggen, Verilator, Magic, Icarus Verilog, the OpenROAD flow scripts ($FLOW_HOME) with OpenROAD, OpenSTA, Yosys and KLayout, GNU make and Python 3 with numpy, all found on the machine, and installs pytest, scipy and matplotlib from PyPI (requirements.txt) into a virtual environment under build/venv, which also sees the system's numpy, so an externally managed system Python needs no change. Where python3 has no venv module or no numpy, .ci/run installs Debian's python3-venv and python3-numpy.
 
 On a fresh machine, these two commands do all of the set-up:
 
 ```
 make step    # builds the divider's cosimulation library and runs the step bench at tt
-make test    # makes build/venv, installs the Python packages there and runs the tests of the measurement scripts
+make test    # makes build/venv, installs the Python packages there and runs the tests of the measurement scripts and the model
 ```
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. It passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on a0ba2f0).
+Longer records are make targets outside CI:
+
+| Target | Does |
+|---|---|
+| `make model-records` | the model's noise spectrum, transfer function and offsets of 30 samples at tt, and their plots |
+| `make sinad` | the full-scale sine at ss_cold |
+| `make rejection` | supply and core rail rejection at tt, nominal and 8 samples |
+| `make datasheet RUN="CI run on ..." VALUES=.../spec/values.csv` | the generated tables and plots of doc/datasheet.md from a sign-off run |
+
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. The main configuration runs in front, while the other configurations and the tests run beside it at the lowest priority and take the cores that its last runs leave idle. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on b09711c).
