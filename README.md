@@ -19,7 +19,7 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-The figures below come from one run of .ci/run on commit b09711c in a clean clone with an empty HOME (the CI run on b09711c). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). The run ended SIGNOFF PASS. The stretch row offset_10uv, which gates nothing, is missed at ss_hot and stays in signoff/pending.
+The figures below come from one run of .ci/run on commit fcfb7fe in a clean clone with an empty HOME (the CI run on fcfb7fe). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). The run ended SIGNOFF PASS. The stretch row offset_10uv, which gates nothing, is missed at ss_hot and stays in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -38,6 +38,8 @@ The figures below come from one run of .ci/run on commit b09711c in a clean clon
 | Dynamic range, ±40 mV sine over the noise in 40 kHz, model (dynamic_range) | at least 66 dB | 79.23 | 79.58 | 77.39 | 77.65 | met |
 | Model's noise floor against the transistor estimate (model_agreement) | at most 15% | 0.41 | 0.35 | 0.31 | 0.47 | met; the row judges tt, the others are printed by the model bench |
 
+The settling and start-up figures are counted in whole chopping periods of 4 us from the release of settle, so 3.0 us is the first period after the step and 13.26 us the end of the first period after the release. 13.26 us is the least that the start-up post can report, so the figure cannot rank the corners, and the bias start-up is not measured at a finer resolution.
+
 The divider's rows run once, with no analog corner:
 
 | Row | Limit | Figure | Status |
@@ -48,8 +50,6 @@ The divider's rows run once, with no analog corner:
 | Worst setup slack of the routed divider, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 9.982 ns | met |
 | Worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.208 ns | met |
 | Routing DRC and antenna violations (flow_violations) | 0 | 0 | met |
-
-The settling and start-up figures are counted in whole chopping periods of 4 us from the release of settle, so 3.0 us is the first period after the step and 13.26 us the end of the first period after the release. 13.26 us is the least that the start-up post can report, so the figure cannot rank the corners, and the bias start-up is not measured at a finer resolution.
 
 Rows of the project's own configuration, in the same run:
 
@@ -85,7 +85,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ### Crossings
 
-signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh. In the CI run on b09711c it ended SIGNOFF PASS:
+signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh. In the CI run on fcfb7fe it ended SIGNOFF PASS:
 
 | Row | Limit | Worst over the seven crossings |
 |---|---|---|
@@ -103,7 +103,7 @@ The full-scale gain is among the rows nearest their limits, 0.11 V/V above 19.6 
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on b09711c, except the SINAD, which is from `make sinad` on commit e1414f1 (the same circuits, benches and drawn cells).
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on fcfb7fe, except the SINAD, which is from `make sinad` on commit e1414f1 (the same circuits, benches and drawn cells).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The mean of a period's two samples cancels the triangular ripple, but not the ch
 
 The model (model/meiro_chop_model.py) writes offset, gain error and noise as sums of terms whose parameters come from block simulations at the same corner. model/run_model.py runs those simulations as the command bench model, through the netlists that signoff supplies, with the drawn cells extracted. benches/model_stage.spice holds the first stage (input_pair, ota, cmfb and bias) with the phases held and gives the gate-referred `.noise` of the pair, loads and tail, the OTA's open-loop gain and unity-gain frequency, gm1 and the OTA's raw offset. benches/model_input.spice holds the sense lines, both choppers and the cap_array, and gives Cin, Cfb, the line resistance and the noise of the lines and choppers. benches/model_edges.spice is a 5 us transient of the chopper edges into the input pair, which gives the charge that the edges inject and the input's average current. Cp is the wiring of the extracted cap_array and input_pair at the virtual ground plus the pair's gate capacitance. The model also runs benches/noise.spice, the transistor estimate that model_agreement compares it with.
 
-| Figure, model bench in the CI run on b09711c | tt | ss_cold | ss_hot | ff_hot |
+| Figure, model bench in the CI run on fcfb7fe | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Cin/Cfb of the extracted cap_array | 20.037 | 20.033 | 20.033 | 20.041 |
 | Cp, fF | 891 | 913 | 851 | 846 |
@@ -142,7 +142,7 @@ Both noise figures are estimates, since ngspice has no periodic noise analysis. 
 
 The settled gain at tt of about 20.09, read just before a chopper edge, is the capacitor ratio of 20.037 (+0.18%) raised by the charge that the choppers inject at each edge in proportion to the signal (+0.45%), and lowered by the input's average current through the 200 Ohm sense lines (−0.22%) and by the finite loop gain (−0.07%), which gives 20.070. The edge charge is thus the largest term. The period-averaged gain of 20.143 also holds the transient that each edge leaves at the output, which the model leaves out because its feedback chopper is driven from ideal sources, so the model reads 0.36% below the step bench at tt. No run separates that term. Over the four corners the model lies −0.6% (ff_hot) to +0.6% (ss_cold) from the step bench.
 
-With nominal devices the OTA's raw offset is zero, so the model's triangular ripple, gm1 times the raw offset times the half period over the Miller capacitance, is zero too. The step bench's 0.71 mV at tt with nominal devices does not come from that ripple. It includes the small spikes at the chopper edges that the step plot below shows. Over 30 mismatch samples at tt (`make model-records` on b09711c) the model gives a raw offset of −1.37 to +1.47 mV and a ripple of 0.24 to 96.7 mV, against 5.3 to 55.1 mV over the step bench's 8 samples at tt in the CI run on b09711c. The same run gives a residual offset of −9.99 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 8.26 uV in the offset bench's 8 samples. Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
+With nominal devices the OTA's raw offset is zero, so the model's triangular ripple, gm1 times the raw offset times the half period over the Miller capacitance, is zero too. The step bench's 0.71 mV at tt with nominal devices does not come from that ripple. It includes the small spikes at the chopper edges that the step plot below shows. Over 30 mismatch samples at tt (`make model-records` on b09711c) the model gives a raw offset of −1.37 to +1.47 mV and a ripple of 0.24 to 96.7 mV, against 5.3 to 55.1 mV over the step bench's 8 samples at tt in the CI run on fcfb7fe. The same run gives a residual offset of −9.99 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 8.26 uV in the offset bench's 8 samples. Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
 
 `make model-records` also writes the records that are too long for CI: the input-referred noise spectrum from 1 Hz to 1 MHz and the transfer function to 250 kHz at tt, and the offsets of the 30 samples, under build/model/. doc/plot_model.py draws them.
 
@@ -218,30 +218,30 @@ The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
 
-Run time of each run at tt in the CI run on b09711c, from the start of the run to its end, with one thread a run and eight runs of the main configuration at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
+Run time of each run at tt in the CI run on fcfb7fe, from the start of the run to its end, with one thread a run and eight runs of the main configuration at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
 
 | Bench | Run time (s) |
 |---|---|
-| step (86 us) | 71 |
+| step (86 us) | 67 |
 | offset (three transients of 70 us in one run) | 153 |
-| startup (160 us) | 114 |
-| rail_move (116 us) | 92 |
-| unequal_lines | 67 |
-| model (five block simulations and the whole amplifier's .noise) | 20 |
-| flow (the stock flow, extraction and timing at two corners, two threads) | 72 |
+| startup (160 us) | 121 |
+| rail_move (116 us) | 98 |
+| unequal_lines | 73 |
+| model (five block simulations and the whole amplifier's .noise) | 24 |
+| flow (the stock flow, extraction and timing at two corners, two threads) | 79 |
 | logic | 0.1 |
-| noise | 0.8 |
-| loop | 1.7 |
+| noise | 1.1 |
+| loop | 1.9 |
 | vg_dc | 0.2 |
-| chopper_ron | 0.6 |
+| chopper_ron | 0.5 |
 
-In that run the runs of signoff/meiro_chop.toml took 8,878 s in all (offset 4,925 s, step 2,626 s, startup 451 s, rail_move 368 s, unequal_lines 262 s, model 82 s, flow 72 s, the rest 92 s). The whole of .ci/run, from the build to the tests, took 22 min 10 s of wall time, within the specification's aim of 30 minutes. signoff/meiro_chop.toml took 1,248 s, of which its four planted faults took 79 s. The crossings, the three cells' configurations and the tests ran beside it at the lowest priority and ended 58 s after it, so their own run times in that run mostly measure the wait for a free core.
+In that run the runs of signoff/meiro_chop.toml took 8,936 s in all (offset 4,916 s, step 2,584 s, startup 487 s, rail_move 394 s, unequal_lines 285 s, model 95 s, flow 79 s, the rest 96 s). The whole of .ci/run, from the build to the tests, took 22 min 26 s of wall time, within the specification's aim of 30 minutes. signoff/meiro_chop.toml took 1,260 s, of which its four planted faults took 82 s. The crossings, the three cells' configurations and the tests ran beside it at the lowest priority and ended 65 s after it, so their own run times in that run mostly measure the wait for a free core. The CI run on b09711c gave the same figures in every configuration and took 22 min 10 s.
 
 ### Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, which must then fail the named row or check.
 
-| Fault | Slip | Kind | Caught by, in the CI run on b09711c |
+| Fault | Slip | Kind | Caught by, in the CI run on fcfb7fe |
 |---|---|---|---|
 | tests/faults/feedback_phases_swapped.patch | the feedback chopper's phases swapped | circuit | function_tt, 0.055 V/V |
 | tests/faults/first_stage_loads_short.patch | the first-stage loads written with l 1.13 in place of 11.3 | circuit, a figure of the model | model_noise, 33.05 to 38.65 nV/rtHz at the four corners |
@@ -268,15 +268,15 @@ The cap_array is a grid of 5 rows and 9 columns of 15.66 um MIM units inside a r
 | fb_p, fb_n | metal2 | north and south edges, centre column |
 | vss | metal4 | south-west corner of the dummy ring |
 
-Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml` in the CI run on b09711c, and the p and n sides agree within 0.08% in every sample of that run. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
+Magic's extraction rules for the kit add about 22 fF between the plates of every MIM unit on top of the device itself (metal4 over metal3 in the cap area), and the units inside a column pick up about 1 fF more from their neighbours and straps than the lone feedback units do. The extracted ratio is therefore 20.02 to 20.04 rather than 20.00, with a worst case of 20.044 at ff_hot (sample 2) in `signoff run signoff/cap_array.toml` in the CI run on fcfb7fe, and the p and n sides agree within 0.08% in every sample of that run. The planted fault tests/faults/cap_array_n_straps_shifted.patch leaves the top row of Cin_n units unconnected and is caught by LVS.
 
 ![cap_array layout](doc/layout_cap_array.png)
 
-The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the netlist that Magic extracts from the cell the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance of the extracted cell is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml` in the CI run on b09711c.
+The chopper is one cell for both the input and the feedback instance, 1,240 um2. Its nmos row lies below and its pmos row above a channel of metal2 buses, and both rows are mirrored about the centre line, so the b and yb half is the image of the a and ya half. Every transmission gate is split into 6 um fingers, each in its own guard ring (two fingers for each nfet, four for each pfet), with the straight gate of each half outermost and the crossed gate next to the centre. Each row ends in a dummy on its rail and then half of each local inverter at either end, so the phase lines couple alike into a and b. Within the channel a and b share one track, each in its own half, and metal3 lines at the ends join the nmos and pmos buses of each signal and carry ph1, ph2 and their complements to the pmos gates. In the netlist that Magic extracts from the cell the phase lines couple into a and into b within 0.01 fF, and a-ya and b-yb differ by 0.24 fF. The on-resistance of the extracted cell is at most 525 Ohm (ss_hot, 1.2 V) in `signoff run signoff/chopper.toml` in the CI run on fcfb7fe.
 
 ![chopper layout](doc/layout_chopper.png)
 
-The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted) in the CI run on b09711c.
+The input pair is one row of ten 50 um by 1 um PMOS fingers in a shared n-well, 1,200 um2. The eight active fingers run P N N P P N N P, so both sides have their centroid at the middle of the row, and a dummy finger with its gate, source and drain on cs closes each end. An n-tap strip on either side ties the well to cs. Every finger has its source on the left and its drain on the right, so the two sides see the same orientation. The gates leave at the top to metal2 buses (g_p and g_n), and the sources and drains at the bottom to three metal2 buses (cs, d_p and d_n). The row's offset reads -1.43 to 1.02 mV over the 8 samples at tt, ss_hot and ff_hot in `signoff run signoff/input_pair.toml` (extracted) in the CI run on fcfb7fe.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -307,4 +307,4 @@ Longer records are make targets outside CI:
 | `make rejection` | supply and core rail rejection at tt, nominal and 8 samples |
 | `make datasheet RUN="CI run on ..." VALUES=.../spec/values.csv` | the generated tables and plots of doc/datasheet.md from a sign-off run |
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. The main configuration runs in front, while the other configurations and the tests run beside it at the lowest priority and take the cores that its last runs leave idle. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on b09711c).
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. The main configuration runs in front, while the other configurations and the tests run beside it at the lowest priority and take the cores that its last runs leave idle. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on fcfb7fe).

@@ -51,3 +51,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - Magic's extraction rules add about 22 fF between the plates of every MIM unit on top of the device (metal4 over metal3 in the cap area), and units inside a column pick up about 1 fF more than the lone feedback units. The extracted Cin/Cfb ratio is therefore 20.02 to 20.04, inside its 0.3% row. The kit's files are left as they are.
 - The chopper's first cut raised the ripple at tt to 8.86 mV and the gain to 20.145, because each local inverter sat at one end and its output ran along b, so ph1b coupled 1.78 fF into a and 0.73 fF into b. Half of each inverter now sits at either end and a and b share one track, which leaves 0.01 fF between them and 0.76 mV of ripple.
 - After the inverters were split, the chopper's vdd and vss labels landed on the wrong devices and LVS failed. The labels moved onto the rails.
+
+## CI
+
+- With the model, the divider's bench and flow and two more faults added, and the crossings, the cells' configurations and the tests running beside the main configuration at nice 10, .ci/run took 30 min 6 s (CI run on 5f6608f). At nice 10 the background runs still took about a tenth of every core, and the main configuration took 1,783 s, against 1,522 s in the CI run on a0ba2f0 before the new benches. At nice 19, with each offset transient ending 16 us after its closing step in place of 24 us, .ci/run took 22 min 10 s (CI run on b09711c) with the same figures.
