@@ -120,7 +120,7 @@ The mean of a period's two samples cancels the triangular ripple, but not the ch
 
 The model (model/meiro_chop_model.py) writes offset, gain error and noise as sums of terms whose parameters come from block simulations at the same corner. model/run_model.py runs those simulations as the command bench model, through the netlists that signoff supplies, with the drawn cells extracted. benches/model_stage.spice holds the first stage (input_pair, ota, cmfb and bias) with the phases held and gives the gate-referred `.noise` of the pair, loads and tail, the OTA's open-loop gain and unity-gain frequency, gm1 and the OTA's raw offset. benches/model_input.spice holds the sense lines, both choppers and the cap_array, and gives Cin, Cfb, the line resistance and the noise of the lines and choppers. benches/model_edges.spice is a 5 us transient of the chopper edges into the input pair, which gives the charge that the edges inject and the input's average current. Cp is the wiring of the extracted cap_array and input_pair at the virtual ground plus the pair's gate capacitance. The model also runs benches/noise.spice, the transistor estimate that model_agreement compares it with.
 
-| Figure, model bench in the CI run on fcfb7fe | tt | ss_cold | ss_hot | ff_hot |
+| Figure, model bench in the CI run on fcfb7fe (model, drawn cells extracted) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Cin/Cfb of the extracted cap_array | 20.037 | 20.033 | 20.033 | 20.041 |
 | Cp, fF | 891 | 913 | 851 | 846 |
@@ -142,7 +142,7 @@ Both noise figures are estimates, since ngspice has no periodic noise analysis. 
 
 The settled gain at tt of about 20.09, read just before a chopper edge, is the capacitor ratio of 20.037 (+0.18%) raised by the charge that the choppers inject at each edge in proportion to the signal (+0.45%), and lowered by the input's average current through the 200 Ohm sense lines (−0.22%) and by the finite loop gain (−0.07%), which gives 20.070. The edge charge is thus the largest term. The period-averaged gain of 20.143 also holds the transient that each edge leaves at the output, which the model leaves out because its feedback chopper is driven from ideal sources, so the model reads 0.36% below the step bench at tt. No run separates that term. Over the four corners the model lies −0.6% (ff_hot) to +0.6% (ss_cold) from the step bench.
 
-With nominal devices the OTA's raw offset is zero, so the model's triangular ripple, gm1 times the raw offset times the half period over the Miller capacitance, is zero too. The step bench's 0.71 mV at tt with nominal devices does not come from that ripple. It includes the small spikes at the chopper edges that the step plot below shows. Over 30 mismatch samples at tt (`make model-records` on b09711c) the model gives a raw offset of −1.37 to +1.47 mV and a ripple of 0.24 to 96.7 mV, against 5.3 to 55.1 mV over the step bench's 8 samples at tt in the CI run on fcfb7fe. The same run gives a residual offset of −9.99 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 8.26 uV in the offset bench's 8 samples. Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
+With nominal devices the OTA's raw offset is zero, so the model's triangular ripple, gm1 times the raw offset times the half period over the Miller capacitance, is zero too. The step bench's 0.71 mV at tt with nominal devices does not come from that ripple. It includes the small spikes at the chopper edges that the step plot below shows. Over 30 mismatch samples at tt (`make model-records` on b09711c, drawn cells extracted) the model gives a raw offset of −1.37 to +1.47 mV and a ripple of 0.24 to 96.7 mV, against 5.3 to 55.1 mV over the step bench's 8 samples at tt in the CI run on fcfb7fe. The same run gives a residual offset of −9.99 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 8.26 uV in the offset bench's 8 samples at tt in the CI run on fcfb7fe (drawn cells extracted). Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
 
 `make model-records` also writes the records that are too long for CI: the input-referred noise spectrum from 1 Hz to 1 MHz and the transfer function to 250 kHz at tt, and the offsets of the 30 samples, under build/model/. doc/plot_model.py draws them.
 
@@ -214,7 +214,7 @@ The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 
 
 The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all four outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
 
-The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. The least setup slack is that of the rst_n bound (9.98 ns at the fast corner). The outputs keep 47.7 ns and the recovery of the registers from the synchronized reset 60.2 ns at the slow corner, and the least hold slack, 0.21 ns at the fast corner, is the removal check of that reset. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
+The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. In the flow bench of the CI run on fcfb7fe the least setup slack is that of the rst_n bound (9.98 ns at the fast corner). The outputs keep 47.7 ns and the recovery of the registers from the synchronized reset 60.2 ns at the slow corner, and the least hold slack, 0.21 ns at the fast corner, is the removal check of that reset. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
 

@@ -201,7 +201,7 @@ The step response at tt with nominal devices (doc/plot_step.py, from the tt reco
 
 ![Input-referred noise, model](model_noise.png)
 
-The input-referred noise spectrum at tt from the model (`make model-records` on b09711c, doc/plot_model.py). It is an estimate, since ngspice has no periodic noise analysis: the model sums the `.noise` densities of the blocks with the phases held, folds the first stage's noise about the odd harmonics of 250 kHz, and adds the choppers and sense lines. With the phases held the flicker noise of the first stage rises below its corner of about 35 kHz. Chopped, the floor is flat at about 15.5 nV/rtHz from 10 Hz to 100 kHz and rises to 17.5 nV/rtHz at 1 Hz, where the flicker noise of the stages after the output chopper, which chopping does not move, appears. The period average of the ADC's two samples removes the band around 250 kHz. Over 40 kHz after period averaging the noise is 3.09 uV rms at tt and 3.82 uV rms at ss_hot, the worst corner, which gives a dynamic range of 79.2 dB and 77.4 dB for the ±40 mV full-scale sine (model bench in the CI run on fcfb7fe).
+The input-referred noise spectrum at tt from the model, with the drawn cells extracted (`make model-records` on b09711c, doc/plot_model.py). It is an estimate, since ngspice has no periodic noise analysis: the model sums the `.noise` densities of the blocks with the phases held, folds the first stage's noise about the odd harmonics of 250 kHz, and adds the choppers and sense lines. With the phases held the flicker noise of the first stage rises below its corner of about 35 kHz. Chopped, the floor is flat at about 15.5 nV/rtHz from 10 Hz to 100 kHz and rises to 17.5 nV/rtHz at 1 Hz, where the flicker noise of the stages after the output chopper, which chopping does not move, appears. The period average of the ADC's two samples removes the band around 250 kHz. Over 40 kHz after period averaging the noise is 3.09 uV rms at tt and 3.82 uV rms at ss_hot, the worst corner, which gives a dynamic range of 79.2 dB and 77.4 dB for the ±40 mV full-scale sine (model bench in the CI run on fcfb7fe, drawn cells extracted).
 
 ![Transfer function, model](model_transfer.png)
 

@@ -37,6 +37,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The sense lines of w 0.14 and l 224 read 275 Ohm at tt and 527 Ohm at ss_hot, because res_generic_m1 narrows each side by about 0.019 um. At w 1 the same resistance needs l 1550 and spreads from 200 to 296 Ohm over the locked corners.
 - The model's first-stage bench first returned each gate to vcmi plus the opposite output's offset from vdd/2. That also fed the output common mode back to both gates, a positive loop through the pair, and with signoff's start-up file ngspice found an operating point with the pair nearly off (gm1 12 uS, the OTA's gain 67 dB against 90 dB). The fixture now returns half the output difference alone.
 - The model's input bench first drove Cin and Cfb in quadrature in one .ac run, through the sense lines and the choppers. Through their resistance the Cin current has a real part, which read as 70 fF of extra Cfb (0.592 pF against 0.522 pF). Each capacitor is now taken in its own run, from the virtual-ground current over its own plate's voltage.
+- The logic testbench first printed its figures as `logic.failures = N`, and signoff read no figure from it, because a command bench's figures are printed under their own names and signoff adds the bench's name. The benches print `failures = N`, `checked = N` and `unknowns = N`.
 
 ## layout
 
