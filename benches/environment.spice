@@ -1,4 +1,4 @@
-* bench environment: core rail shunt, sense lines and adc sampling inputs
+* bench environment: core rail shunt, its load, sense lines and adc sampling inputs
 
 .subckt shunt_taps rail load inp inn tap_p tap_n vss params: line_p=1550 line_n=1550
 * 1 mohm of metal4, 46 squares wide
@@ -16,6 +16,14 @@ rline_n line_in_n inn sky130_fd_pr__res_generic_m1 w=1 l={line_n}
 xcline_p inp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends shunt_taps
+
+.subckt shunt_load set load vss
+* the kit's metal4 spreads from 1.00 to 1.45 mohm over the corners, so the load copies the current
+* that the set voltage drives through a replica of the shunt, and the taps see the set voltage
+vreplica set replica 0
+rreplica replica vss sky130_fd_pr__res_generic_m4 w=460 l=10
+fload load vss vreplica 1
+.ends shunt_load
 
 .subckt adc_input in track vref vdd vss
 * gate drive from the track line of chop_clock

@@ -11,6 +11,8 @@ iref vdd ibias 10u
 vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 vsettle settle 0 0
+vclear rrl_clear 0 0
+vfast rrl_fast 0 0
 vhalf vhalf 0 {vdd/2}
 
 * sense lines from the 0.9 v common mode, 200 ohm and 0.5 pf each
@@ -28,6 +30,7 @@ xvg vg_p vg_n vcmi ipr settle vdd 0 input_bias
 xpair vg_p vg_n d_p d_n cs input_pair
 xota d_p d_n cs outp_a outn_a ph1 ph2 vtail vtcas vcmfb vdd 0 ota
 xcmfb outp outn vcmfb vbn vdd 0 cmfb
+xrrl outp outn d_p d_n ph1 ph2 rrl_clear rrl_fast vcmi ipr vtail vbn vdd 0 ripple_loop
 xbias ibias vcmi ipr vtail vtcas vbn vdd 0 bias
 
 * probes, series voltage and shunt current
@@ -48,6 +51,15 @@ rfix_p fix_p vg_p 20g noisy=0
 efix_n fix_n fb_n vcmi vhalf 1
 rfix_n fix_n vg_n 20g noisy=0
 
+* bench-only fixture of the ripple-reduction loop
+* held phases leave its integrator with no dc path, so 100 mohm across each integrating capacitor, over 1000 times
+* its impedance at 250 khz, holds vint. the level in series is the integrator's own output common mode over vcmi,
+* so the fixture pulls the virtual grounds to vcmi, and noisy=0 keeps it out of the result while gm4 keeps its noise.
+elevel_p level_p xrrl.in_p xrrl.xint.cm vcmi 1
+rlevel_p level_p xrrl.int_n 100meg noisy=0
+elevel_n level_n xrrl.in_n xrrl.xint.cm vcmi 1
+rlevel_n level_n xrrl.int_p 100meg noisy=0
+
 .control
 option sparse
 op
@@ -59,6 +71,8 @@ let vg_n_mv = 1000 * abs(v(vg_n) - v(vcmi))
 echo "op_out_v = $&out_v"
 echo "op_vg_mv = $&vg_p_mv"
 echo "op_vg_mv = $&vg_n_mv"
+let rrl_level = v(xrrl.xint.cm) - v(vcmi)
+echo "op_rrl_level_v = $&rrl_level"
 
 * in each held phase, differential injection of voltage and then of current, then the same in common mode
 * tian's probe, with middlebrook's combination of the two injections giving the return ratio t

@@ -12,11 +12,19 @@ MIN_ROWS = 10
 TRANSIENT_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track", "idd")
 STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup")
 MARGIN_COLUMNS = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
-STEP_COLUMNS = TRANSIENT_COLUMNS + ("iin_p", "iin_n", "itail") + MARGIN_COLUMNS
+STEP_COLUMNS = TRANSIENT_COLUMNS + ("vset", "iin_p", "iin_n", "itail") + MARGIN_COLUMNS
 
 # the pair's common source follows the lower gate for some 0.5 us after each chopper edge
 EDGE_BEFORE = 100e-9
 EDGE_AFTER = 600e-9
+
+
+# the output's own ripple is read between the chopper edges' spikes and after the adc's kickback
+# the dead clock is one 62.5 ns clock, and the track window ends one clock before it starts
+DEAD_CLOCK = 62.5e-9
+SPIKE_BEFORE = 50e-9
+SPIKE_AFTER = 250e-9
+KICKBACK = 200e-9
 
 
 class MeasureError(Exception):
@@ -117,6 +125,31 @@ def away_from_edges(time, ph1, windows):
             raise MeasureError(f"no samples away from the chopper edges from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
         keep |= inside
     return keep
+
+
+def ripple_mask(time, ph1, track, start, stop):
+    """Samples from start to stop, without the chopper edges' spikes and the 200 ns after each track start.
+
+    The dead clock before ph1 rises and after ph1 falls is left out with the spike around it."""
+    level = threshold(ph1)
+    keep = (time >= start) & (time <= stop)
+    for edge in crossings(time, ph1, level, "rise"):
+        keep &= ~((time > edge - DEAD_CLOCK - SPIKE_BEFORE) & (time < edge + SPIKE_AFTER))
+    for edge in crossings(time, ph1, level, "fall"):
+        keep &= ~((time > edge - SPIKE_BEFORE) & (time < edge + DEAD_CLOCK + SPIKE_AFTER))
+    for edge in rising_edges(time, track):
+        keep &= ~((time >= edge) & (time <= edge + KICKBACK))
+    if not np.any(keep):
+        raise MeasureError(f"no output samples left for the ripple from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    return keep
+
+
+def sample_errors(record, periods):
+    """Distance of each track-end sample of vout from the mean of vout over its period."""
+    time, vout = record["time"], record["vout"]
+    samples = period_samples(time, vout, record["track"], periods)
+    means = period_means(time, vout, periods)
+    return np.abs(samples - means[:, None])
 
 
 def settle_release(time, settle):
@@ -297,6 +330,14 @@ class Step:
         """Gain of the track-end samples, against the period-averaged tap step."""
         delta = np.mean(sample_means(record, self.final)) - np.mean(sample_means(record, self.baseline))
         return float(delta / self.tap_delta)
+
+    def tap_error_pct(self, record):
+        """Distance of the tap step from the step of the set voltage, in percent of the latter."""
+        time, vset = record["time"], record["vset"]
+        wanted = span_mean(time, vset, self.final) - span_mean(time, vset, self.baseline)
+        if abs(wanted) < 1e-3:
+            raise MeasureError(f"set step of {abs(wanted) * 1e3:.3f} mV is under 1 mV")
+        return float(100 * abs(self.tap_delta - wanted) / abs(wanted))
 
 
 # output

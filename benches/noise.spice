@@ -12,6 +12,8 @@ iref vdd ibias 10u
 vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 vsettle settle 0 0
+vclear rrl_clear 0 0
+vfast rrl_fast 0 0
 vhalf vhalf 0 {vdd/2}
 
 * sense lines from the 0.9 v common mode, 200 ohm and 0.5 pf each
@@ -23,7 +25,7 @@ rline_n cm inn sky130_fd_pr__res_generic_m1 w=1 l=1550
 xcline_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-xdut inp inn outp outn ibias ph1 ph2 settle vdd 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast vdd 0 meiro_chop
 
 * adc inputs held in track
 vtrack track 0 {vdd}
@@ -38,6 +40,15 @@ rfix_p fix_p xdut.vg_p 20g noisy=0
 efix_n fix_n xdut.fb_n xdut.vcmi vhalf 1
 rfix_n fix_n xdut.vg_n 20g noisy=0
 
+* bench-only fixture of the ripple-reduction loop
+* held phases leave its integrator with no dc path, so 100 mohm across each integrating capacitor, over 1000 times
+* its impedance at 250 khz, holds vint. the level in series is the integrator's own output common mode over vcmi,
+* so the fixture pulls the virtual grounds to vcmi, and noisy=0 keeps it out of the result while gm4 keeps its noise.
+elevel_p level_p xdut.xrrl.in_p xdut.xrrl.xint.cm xdut.vcmi 1
+rlevel_p level_p xdut.xrrl.int_n 100meg noisy=0
+elevel_n level_n xdut.xrrl.in_n xdut.xrrl.xint.cm xdut.vcmi 1
+rlevel_n level_n xdut.xrrl.int_p 100meg noisy=0
+
 .control
 option sparse
 op
@@ -47,6 +58,8 @@ let vg_n_mv = 1000 * abs(v(xdut.vg_n) - v(xdut.vcmi))
 echo "op_out_v = $&out_v"
 echo "op_vg_mv = $&vg_p_mv"
 echo "op_vg_mv = $&vg_n_mv"
+let rrl_level = v(xdut.xrrl.xint.cm) - v(xdut.vcmi)
+echo "op_rrl_level_v = $&rrl_level"
 
 noise v(outp, outn) vin lin 3 249k 251k 1
 setplot noise1

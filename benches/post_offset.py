@@ -7,8 +7,9 @@ import measure
 RUNS = (("0p6", 0.6), ("0p9", 0.9), ("1p2", 1.2))
 NOMINAL_GAIN = 20.0
 
-# input offsets of the period average and of the adc samples, and the worst sample's distance from its period average
-Offset = namedtuple("Offset", "averaged sampled deviation")
+# input offsets of the period average and of the adc samples, the worst sample's distance from its period average,
+# and the closing tap step
+Offset = namedtuple("Offset", "averaged sampled deviation tap_step")
 
 
 def offset(name):
@@ -31,7 +32,7 @@ def offset(name):
     deviation = np.max(np.abs(samples - measure.period_means(time, record["vout"], window)[:, None]))
 
     return Offset(measure.span_mean(time, record["vout"], window) / NOMINAL_GAIN,
-                  float(np.mean(samples)) / NOMINAL_GAIN, float(deviation))
+                  float(np.mean(samples)) / NOMINAL_GAIN, float(deviation), step.tap_delta)
 
 
 def main():
@@ -51,6 +52,8 @@ def main():
         measure.report("adc_offset_uv", abs(offsets[common_mode].sampled) * 1e6)
     for name, common_mode in RUNS:
         measure.report("adc_deviation_mv", offsets[common_mode].deviation * 1e3)
+    for name, common_mode in RUNS:
+        measure.report("tap_step_mv", offsets[common_mode].tap_step * 1e3)
 
 
 if __name__ == "__main__":

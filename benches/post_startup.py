@@ -3,6 +3,11 @@ import numpy as np
 import measure
 
 
+# ratios are read while the ripple amplitude stands well above what the loop leaves
+RATIO_FLOOR = 1e-3
+CONVERGED = 5e-3
+
+
 def ramp_end(time, supply):
     """First time the supply is within 0.1% of its final value."""
     final = supply[-1]
@@ -18,6 +23,29 @@ def ramp_end(time, supply):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def half_periods(time, ph1, start):
+    """Spans between successive ph1 edges after start, each with +1 for ph1 high and -1 for ph1 low."""
+    level = measure.threshold(ph1)
+    edges = np.sort(np.concatenate((measure.crossings(time, ph1, level, "rise"),
+                                    measure.crossings(time, ph1, level, "fall"))))
+    edges = edges[edges > start]
+    spans = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        sign = 1 if np.interp(0.5 * (begin + end), time, ph1) > level else -1
+        spans.append((begin, end, sign))
+    return spans
+
+
+def ripple_amplitudes(time, vout, spans):
+    """Signed ripple amplitude of each half period but the first, from the step of the half-period mean.
+
+    The chopped offset moves the mean by twice the amplitude from one half period to the next, whereas the
+    edge spikes and the adc's kickback are alike in both halves and drop out."""
+    means = np.array([measure.window_mean(time, vout, begin, end) for begin, end, _ in spans])
+    signs = np.array([sign for _, _, sign in spans])
+    return 0.5 * signs[1:] * np.diff(means), spans[1:]
+
+
 def main():
     record = measure.read_record(measure.record_path("startup.dat"), measure.STARTUP_COLUMNS)
     time = record["time"]
@@ -31,7 +59,8 @@ def main():
 
     # settled value against the tap input
     settled = measure.span_mean(time, record["vout"], periods[-2:])
-    expected = 20 * measure.span_mean(time, record["vtap"], periods[-2:])
+    tap = measure.span_mean(time, record["vtap"], periods[-2:])
+    expected = 20 * tap
     if abs(settled - expected) > 0.02 * abs(expected):
         raise measure.MeasureError(
             f"settled output {settled * 1e3:.2f} mV is not 20 times the tap input ({expected * 1e3:.2f} mV) within 2%")
@@ -44,6 +73,29 @@ def main():
     # the run, whereas the first period after release also holds the loop's own settling transient
     measure.report("vg_release_mv", abs(measure.span_mean(time, record["vgdiff"], periods[-2:])) * 1e3)
     measure.report("out_reset_mv", abs(np.interp(release - 10e-9, time, record["vout"])) * 1e3)
+    measure.report("tap_mv", tap * 1e3)
+
+    # ripple-reduction loop after the power-up reset
+    # the first period after release holds the main loop's own settling, so the ratios start after it
+    spans = half_periods(time, record["ph1"], periods[1, 0])
+    amplitudes, spans = ripple_amplitudes(time, record["vout"], spans)
+    large = np.abs(amplitudes) >= RATIO_FLOOR
+    count = int(np.argmin(large)) if not np.all(large) else len(large)
+    # with no offset to remove there is no ratio to read, and a row that asks for one finds none and fails
+    if count >= 3:
+        for ratio in amplitudes[1:count] / amplitudes[:count - 1]:
+            measure.report("rrl_ratio", ratio)
+
+    converged = None
+    for begin, end, _ in spans:
+        keep = measure.ripple_mask(time, record["ph1"], record["track"], begin, end)
+        if np.ptp(record["vout"][keep]) > CONVERGED:
+            converged = None
+        elif converged is None:
+            converged = begin
+    if converged is None:
+        raise measure.MeasureError(f"the ripple never stays within {CONVERGED * 1e3:.0f} mVpp after release")
+    measure.report("rrl_converge_us", (converged - release) * 1e6)
 
 
 if __name__ == "__main__":

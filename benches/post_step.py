@@ -3,6 +3,9 @@ import numpy as np
 import measure
 
 
+RIPPLE_AFTER = 20e-6
+
+
 def main():
     record = measure.read_record(measure.record_path("step.dat"), measure.STEP_COLUMNS)
     time = record["time"]
@@ -10,6 +13,7 @@ def main():
     release = measure.settle_release(time, record["settle"])
     periods = measure.chop_periods(time, record["ph1"], release)
     step = measure.Step(record, release, periods)
+    tap_error = step.tap_error_pct(record)
 
     if step.baseline[0, 0] - release < measure.RELEASE_DELAY:
         raise measure.MeasureError(
@@ -33,6 +37,15 @@ def main():
         raise measure.MeasureError("no output samples left for the ripple")
     ripple = np.ptp(record["vout"][keep])
 
+    # ripple from 20 us after the step, and single samples
+    late = periods[periods[:, 0] >= step.time + RIPPLE_AFTER]
+    if len(late) < 2:
+        raise measure.MeasureError(f"fewer than two whole periods start {RIPPLE_AFTER * 1e6:.0f} us after the step")
+    after = measure.ripple_mask(time, record["ph1"], record["track"], late[0, 0], late[-1, 1])
+    ripple_after = np.ptp(record["vout"][after])
+    sample_error = max(np.max(measure.sample_errors(record, step.baseline)),
+                       np.max(measure.sample_errors(record, step.final)))
+
     # first-stage margins over the baseline and the settled periods after the step
     windows = [(step.baseline[0, 0], step.baseline[-1, 1]), (step.final[0, 0], step.final[-1, 1])]
     clear = measure.away_from_edges(time, record["ph1"], windows)
@@ -40,6 +53,8 @@ def main():
     measure.report("gain", step.gain)
     measure.report("settle_us", (settled - step.time) * 1e6)
     measure.report("ripple_mv", ripple * 1e3)
+    measure.report("ripple_after_mv", ripple_after * 1e3)
+    measure.report("sample_error_mv", sample_error * 1e3)
     measure.report("idd_ua", measure.span_mean(time, record["idd"], step.baseline) * 1e6)
     measure.report("adc_gain", step.adc_gain(record))
     measure.report("tail_ua", measure.span_mean(time, record["itail"], step.final) * 1e6)
@@ -47,6 +62,8 @@ def main():
         measure.report("headroom_mv", float(np.min(record[column][clear])) * 1e3)
     measure.report("iin_p_na", measure.span_mean(time, record["iin_p"], step.final) * 1e9)
     measure.report("iin_n_na", measure.span_mean(time, record["iin_n"], step.final) * 1e9)
+    measure.report("tap_step_mv", step.tap_delta * 1e3)
+    measure.report("tap_step_error_pct", tap_error)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ meiro-chop full-scale sine at the taps, read at the adc track ends
 .include circuits/meiro_chop.spice
 
 * 15 cycles in 128 chopping periods (29.3 kHz), coherent with the samples
-* 38.7 a peak gives about 40.5 mv at the taps at ss_cold, where the step bench reads 20.90 mv for 20 a
-.param vcm=0.9 iamp=38.7 fsig={15 / (128 * 4u)} tend=542u
+* 40.5 mv peak at the taps, the tone of the earlier sinad figures at ss_cold
+.param vcm=0.9 vpeak=40.5m fsig={15 / (128 * 4u)} tend=542u
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -14,17 +14,18 @@ vidd vdd vdd_ip 0
 vref vref 0 {vdd/2}
 iref vdd ibias 10u
 
-* core rail, shunt and load current
+* core rail, shunt and the load that sets the tap voltage
 vrail rail 0 {vcm}
-iload load 0 sin(0 {iamp} {fsig})
+vset tap_set 0 sin(0 {vpeak} {fsig})
+xload tap_set load 0 shunt_load
 xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
-xclock clk rst_n ph1 ph2 settle track vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast vdd 0 clock_source
 
-xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast vdd_ip 0 meiro_chop
 
 * adc sampling inputs, one track window in each phase from chop_clock
 xadc_p outp track vref vdd 0 adc_input

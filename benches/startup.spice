@@ -5,7 +5,7 @@ meiro-chop start-up from a supply ramp with 20 mV across the shunt
 .include circuits/meiro_chop.spice
 
 * supply ramps over 10 us, reset released 5 us after it
-.param vcm=0.9 tramp=10u trelease=15.03u tend=160u
+.param vcm=0.9 vin=20m tramp=10u trelease=15.03u tend=160u ioffset=0
 
 * supplies and reference
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -13,17 +13,23 @@ vidd vdd vdd_ip 0
 vref vref 0 {vdd/2}
 iref vdd ibias 10u
 
-* core rail and a load current held from the start
+* core rail, shunt and a tap voltage held from the start
 vrail rail 0 {vcm}
-iload load 0 20
+vset tap_set 0 {vin}
+xload tap_set load 0 shunt_load
 xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
-xclock clk rst_n ph1 ph2 settle track vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast vdd 0 clock_source
 
-xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast vdd_ip 0 meiro_chop
+
+* bench-only offset fixture
+* nominal devices have no offset for the ripple-reduction loop to remove, so its convergence is read with
+* a known current between the first stage's outputs (0 a unless a row sets it)
+ioffset xdut.d_p xdut.d_n {ioffset}
 
 * adc sampling inputs, one track window in each phase from chop_clock
 xadc_p outp track vref vdd 0 adc_input

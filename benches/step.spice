@@ -5,7 +5,7 @@ meiro-chop 20 mV step through the shunt at 0.9 V common mode
 .include circuits/meiro_chop.spice
 
 * step a quarter period after the ph1 edge that ends the baseline
-.param vcm=0.9 iamp=20 tstep=54.2u tend=86u
+.param vcm=0.9 vstart=0 vstep=20m tstep=54.2u tend=86u
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -13,17 +13,18 @@ vidd vdd vdd_ip 0
 vref vref 0 {vdd/2}
 iref vdd ibias 10u
 
-* core rail, shunt and load current
+* core rail, shunt and the load that sets the tap voltage
 vrail rail 0 {vcm}
-iload load 0 pwl(0 0 {tstep} 0 {tstep+100n} {iamp})
+vset tap_set 0 pwl(0 {vstart} {tstep} {vstart} {tstep+100n} {vstart+vstep})
+xload tap_set load 0 shunt_load
 xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
-xclock clk rst_n ph1 ph2 settle track vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast vdd 0 clock_source
 
-xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast vdd_ip 0 meiro_chop
 
 * adc sampling inputs, one track window in each phase from chop_clock
 xadc_p outp track vref vdd 0 adc_input
@@ -33,7 +34,7 @@ xadc_n outn track vref vdd 0 adc_input
 .tran 5n {tend} 0 10n
 
 .control
-save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd) i(v.xshunt.vsense_p) i(v.xshunt.vsense_n)
+save v(tap_p) v(tap_n) v(tap_set) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd) i(v.xshunt.vsense_p) i(v.xshunt.vsense_n)
 save @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xota.xcas1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xota.xcas1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -44,6 +45,7 @@ run
 set wr_singlescale
 set wr_vecnames
 let vtap = v(tap_p) - v(tap_n)
+let vset = v(tap_set)
 let vout = v(outp) - v(outn)
 let idd = i(vidd)
 let iin_p = i(v.xshunt.vsense_p)
@@ -59,6 +61,6 @@ let pair_vdsat = abs(@m.xdut.xbias.xrep_pair1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_pair_p = v(xdut.cs) - v(xdut.d_p) - pair_vdsat
 let margin_pair_n = v(xdut.cs) - v(xdut.d_n) - pair_vdsat
 let margin_load = abs(@m.xdut.xota.xload_p1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xota.xload_p1.msky130_fd_pr__nfet_01v8[vdsat])
-wrdata step.dat vtap vout ph1 settle track idd iin_p iin_n itail margin_tail margin_cascode margin_pair_p margin_pair_n margin_load
+wrdata step.dat vtap vout ph1 settle track idd vset iin_p iin_n itail margin_tail margin_cascode margin_pair_p margin_pair_n margin_load
 .endc
 .end

@@ -5,7 +5,7 @@ meiro-chop residual offset with 200 Ohm on the inp sense line and 1 kOhm on the 
 .include circuits/meiro_chop.spice
 
 * inputs shorted through the idle shunt until the closing step
-.param vcm=0.9 tstep=54.2u tend=78u
+.param vcm=0.9 vstep=20m tstep=54.2u tend=78u
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -13,17 +13,18 @@ vidd vdd vdd_ip 0
 vref vref 0 {vdd/2}
 iref vdd ibias 10u
 
-* core rail, shunt with unequal sense lines, and load current
+* core rail, shunt with unequal sense lines, and the load that sets the tap voltage
 vrail rail 0 {vcm}
-iload load 0 pwl(0 0 {tstep} 0 {tstep+100n} 20)
+vset tap_set 0 pwl(0 0 {tstep} 0 {tstep+100n} {vstep})
+xload tap_set load 0 shunt_load
 xshunt rail load inp inn tap_p tap_n 0 shunt_taps line_n=7750
 
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
-xclock clk rst_n ph1 ph2 settle track vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast vdd 0 clock_source
 
-xdut inp inn outp outn ibias ph1 ph2 settle vdd_ip 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast vdd_ip 0 meiro_chop
 
 * adc sampling inputs, one track window in each phase from chop_clock
 xadc_p outp track vref vdd 0 adc_input

@@ -50,6 +50,16 @@ xsw3p s_n ph2b d_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xsw4n s_p ph2 d_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw4p s_p ph2b d_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* dead-time clamp
+* while both phases are low the output chopper leaves d_p and d_n open, and the charge that the other
+* choppers' gates put on vg would drive them to a rail. shorting them holds the first stage's output
+* at zero difference until the next phase reconnects the drivers.
+xdead_p1 dead_mid ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead_p2 dead ph2 dead_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead_n1 dead ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdead_n2 dead ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclamp d_p dead d_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * second-stage drivers, five load units a side at the load's vgs, so 50 ua follows the tail
 * their offset reaches the input divided by the first-stage gain (about 100), so the units are large
 xdrv_p1 outp s_p vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18

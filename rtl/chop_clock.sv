@@ -1,10 +1,14 @@
-module chop_clock (
+module chop_clock #(
+    parameter logic [3:0] FAST_PERIODS = 4'd8
+) (
     input  logic clk,
     input  logic rst_n,
     output logic ph1,
     output logic ph2,
     output logic settle,
-    output logic track
+    output logic track,
+    output logic rrl_clear,
+    output logic rrl_fast
 );
 
     // reset synchronizer
@@ -43,6 +47,29 @@ module chop_clock (
             ph2    <= !chopping || (count >= 6'd33);
             // adc window, 22 clocks into each phase and ending one clock before it falls
             track  <= chopping && ((count >= 6'd23 && count <= 6'd30) || (count >= 6'd55 && count <= 6'd62));
+        end
+    end
+
+    // ripple-reduction loop
+    // Only the reset sets rrl_clear, since a later settle sequence must keep the integrator's charge.
+    // The count 0 right after settle is counted as well, which makes rrl_fast fall with ph2 at the
+    // end of period FAST_PERIODS rather than one period later.
+    logic [3:0] fast_periods;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            rrl_clear    <= 1'b1;
+            rrl_fast     <= 1'b1;
+            fast_periods <= 4'd0;
+        end else begin
+            if (count == 6'd63)
+                rrl_clear <= 1'b0;
+
+            if (chopping && count == 6'd0 && rrl_fast) begin
+                fast_periods <= fast_periods + 4'd1;
+                if (fast_periods == FAST_PERIODS)
+                    rrl_fast <= 1'b0;
+            end
         end
     end
 

@@ -1,18 +1,20 @@
 module chop_clock_cosim (
     input  logic [1:0] inputs,
-    output logic [3:0] outputs
+    output logic [5:0] outputs
 );
 
     // The d_cosim pins are taken most significant bit first, so an instance
-    // lists [rst_n clk] and [track settle ph2 ph1]. Single vectors are used because
+    // lists [rst_n clk] and [rrl_fast rrl_clear track settle ph2 ph1]. Single vectors are used because
     // vlnggen does not keep the order of scalar ports.
     chop_clock divider (
-        .clk    (inputs[0]),
-        .rst_n  (inputs[1]),
-        .ph1    (outputs[0]),
-        .ph2    (outputs[1]),
-        .settle (outputs[2]),
-        .track  (outputs[3])
+        .clk       (inputs[0]),
+        .rst_n     (inputs[1]),
+        .ph1       (outputs[0]),
+        .ph2       (outputs[1]),
+        .settle    (outputs[2]),
+        .track     (outputs[3]),
+        .rrl_clear (outputs[4]),
+        .rrl_fast  (outputs[5])
     );
 
 endmodule

@@ -1,11 +1,15 @@
 // reference model of chop_clock for the testbench, not for synthesis
-module chop_clock_reference (
+module chop_clock_reference #(
+    parameter int FAST_PERIODS = 8
+) (
     input  logic clk,
     input  logic rst_n,
     output logic ph1,
     output logic ph2,
     output logic settle,
-    output logic track
+    output logic track,
+    output logic rrl_clear,
+    output logic rrl_fast
 );
 
     localparam int SYNC_CLOCKS   = 2;
@@ -17,6 +21,9 @@ module chop_clock_reference (
 
     // the first chopping clock, count 0 of the first period
     localparam int CHOP_START = SETTLE_END + 1;
+
+    // rrl_fast falls on this clock, count 0 after FAST_PERIODS whole periods
+    localparam int FAST_END = CHOP_START + FAST_PERIODS * PERIOD;
 
     // ph1, ph2 and track at each count of a chopping period
     logic [2:0] period_table [PERIOD];
@@ -51,5 +58,18 @@ module chop_clock_reference (
     endfunction
 
     assign {settle, ph1, ph2, track} = expected(clocks);
+
+    // clocks since the release of rst_n, held once rrl_fast has fallen
+    int released;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            released <= 0;
+        else if (released < FAST_END)
+            released <= released + 1;
+    end
+
+    assign rrl_clear = released < SETTLE_END;
+    assign rrl_fast  = released < FAST_END;
 
 endmodule

@@ -6,15 +6,17 @@ module chop_clock_reset_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    wire  ph1, ph2, settle, track;
+    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast;
 
     chop_clock dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .ph1    (ph1),
-        .ph2    (ph2),
-        .settle (settle),
-        .track  (track)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .ph1       (ph1),
+        .ph2       (ph2),
+        .settle    (settle),
+        .track     (track),
+        .rrl_clear (rrl_clear),
+        .rrl_fast  (rrl_fast)
     );
 
     always #(HALF_PERIOD) clk = !clk;
@@ -36,8 +38,8 @@ module chop_clock_reset_tb;
         #40.1;
         rst_n = 1'b1;
 
-        // through settle and four chopping periods, then a reset shorter than a clock
-        repeat (330) @(posedge clk);
+        // through settle and past the fall of rrl_fast, then a reset shorter than a clock
+        repeat (600) @(posedge clk);
         #11.7;
         rst_n = 1'b0;
         #2.4;
@@ -51,12 +53,12 @@ module chop_clock_reset_tb;
     end
 
     // outputs at both clock edges, before the registers update
-    wire [3:0] outputs = {ph1, ph2, settle, track};
+    wire [5:0] outputs = {ph1, ph2, settle, track, rrl_clear, rrl_fast};
 
     always @(clk) begin
         if (armed) begin
             edges++;
-            for (int index = 0; index < 4; index++)
+            for (int index = 0; index < $bits(outputs); index++)
                 if ($isunknown(outputs[index]))
                     unknowns++;
         end

@@ -11,27 +11,36 @@ module chop_clock_tb;
     localparam int SETTLE_END  = 66;
     localparam int FIRST_RISE  = 68;
 
+    // rrl_fast falls with ph2 at count 0 after this many whole periods
+    localparam int FAST_PERIODS = 8;
+    localparam int FAST_END     = FIRST_RISE - 1 + 64 * FAST_PERIODS;
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    wire  ph1, ph2, settle, track;
+    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast;
     wire  expected_ph1, expected_ph2, expected_settle, expected_track;
+    wire  expected_rrl_clear, expected_rrl_fast;
 
-    chop_clock dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .ph1    (ph1),
-        .ph2    (ph2),
-        .settle (settle),
-        .track  (track)
+    chop_clock #(.FAST_PERIODS(FAST_PERIODS)) dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .ph1       (ph1),
+        .ph2       (ph2),
+        .settle    (settle),
+        .track     (track),
+        .rrl_clear (rrl_clear),
+        .rrl_fast  (rrl_fast)
     );
 
-    chop_clock_reference reference (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .ph1    (expected_ph1),
-        .ph2    (expected_ph2),
-        .settle (expected_settle),
-        .track  (expected_track)
+    chop_clock_reference #(.FAST_PERIODS(FAST_PERIODS)) reference (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .ph1       (expected_ph1),
+        .ph2       (expected_ph2),
+        .settle    (expected_settle),
+        .track     (expected_track),
+        .rrl_clear (expected_rrl_clear),
+        .rrl_fast  (expected_rrl_fast)
     );
 
     always #(HALF_PERIOD) clk = !clk;
@@ -66,6 +75,11 @@ module chop_clock_tb;
     int resets_in_release = 0;
     int resets_in_chopping = 0;
     int settle_ends = 0;
+    int fast_ends = 0;
+    int late_period_ends = 0;
+    int later_sequences = 0;
+    int gaps = 0;
+    bit after_fast = 0;
 
     // The instant is drawn on a 0.1 ns grid from the rising edge, so it never
     // coincides with the falling edge at 31.25 ns on which the outputs are sampled.
@@ -86,12 +100,13 @@ module chop_clock_tb;
             resets_in_release++;
         else
             resets_in_chopping++;
+        after_fast = since_release > FAST_END;
 
         rst_n = 1'b0;
         #0.5;
-        if ({settle, ph1, ph2, track} !== 4'b1110)
-            fail($sformatf("outputs %b%b%b%b 0.5 ns after rst_n fell, not the reset values",
-                           settle, ph1, ph2, track));
+        if ({settle, ph1, ph2, track, rrl_clear, rrl_fast} !== 6'b111011)
+            fail($sformatf("outputs %b%b%b%b%b%b 0.5 ns after rst_n fell, not the reset values",
+                           settle, ph1, ph2, track, rrl_clear, rrl_fast));
 
         hold = draw(0, 7);
         if (hold < 2) begin
@@ -111,13 +126,27 @@ module chop_clock_tb;
         started = 1;
         pulse_reset();
 
+        // The first gap runs nine periods past the fall of rrl_fast, beyond the wrap of a 4-bit
+        // period count, and every fourth gap after it one to two and a half periods. The next gap
+        // ends in the release sequence, past the end of a later settle sequence, and the one after
+        // in settle. Any seed thus sees at least two falls in CLOCKS and every class of reset.
         forever begin
             int gap;
-            case (draw(0, 3))
-                0: gap = draw(0, SETTLE_END - 2);
-                1: gap = draw(SETTLE_END - 2, FIRST_RISE + 2);
-                default: gap = draw(FIRST_RISE + 3, 400);
-            endcase
+            gaps++;
+            if (gaps == 1)
+                gap = draw(FAST_END + 9 * 64, FAST_END + 10 * 64);
+            else if (gaps % 4 == 1)
+                gap = draw(FAST_END + 64, FAST_END + 160);
+            else if (gaps % 4 == 2)
+                gap = draw(SETTLE_END, FIRST_RISE - 1);
+            else if (gaps % 4 == 3)
+                gap = draw(0, SETTLE_END - 2);
+            else
+                case (draw(0, 3))
+                    0: gap = draw(0, SETTLE_END - 2);
+                    1: gap = draw(SETTLE_END - 2, FIRST_RISE + 2);
+                    default: gap = draw(FIRST_RISE + 3, 400);
+                endcase
             repeat (gap + 1) @(posedge clk);
             wait_within_clock();
             pulse_reset();
@@ -128,10 +157,12 @@ module chop_clock_tb;
     logic last_settle = 1'b1;
     logic last_ph1 = 1'b1;
     logic last_ph2 = 1'b1;
+    logic last_rrl_fast = 1'b1;
     bit   last_chopping = 0;
     int   dead_clocks = 0;
     int   phase_age = 0;
     int   last_phase = 2;
+    int   periods = 0;
 
     always @(negedge clk) begin
         if (started) begin
@@ -146,6 +177,9 @@ module chop_clock_tb;
                 fail($sformatf("ph1 ph2 settle track = %b %b %b %b, reference %b %b %b %b",
                                ph1, ph2, settle, track,
                                expected_ph1, expected_ph2, expected_settle, expected_track));
+            if ({rrl_clear, rrl_fast} !== {expected_rrl_clear, expected_rrl_fast})
+                fail($sformatf("rrl_clear rrl_fast = %b %b, reference %b %b",
+                               rrl_clear, rrl_fast, expected_rrl_clear, expected_rrl_fast));
 
             // reset synchronizer
             if (since_release < SYNC_CLOCKS && dut.reset_n !== 1'b0)
@@ -161,6 +195,8 @@ module chop_clock_tb;
                 if ({settle, ph1, ph2, track} !== 4'b0110)
                     fail("settle low with both phases still high expected on the release clock");
                 settle_ends++;
+                if (after_fast)
+                    later_sequences++;
             end else if (since_release == SETTLE_END + 1) begin
                 if ({ph1, ph2} !== 2'b00)
                     fail("both phases low expected one clock after settle fell");
@@ -170,6 +206,21 @@ module chop_clock_tb;
             end
             if (since_release > SETTLE_END && settle !== 1'b0)
                 fail("settle high again without a reset");
+
+            // ripple-reduction loop
+            if (rrl_clear !== (since_release < SETTLE_END))
+                fail($sformatf("rrl_clear %b %0d clocks after release", rrl_clear, since_release));
+            if (rrl_fast !== (since_release < FAST_END))
+                fail($sformatf("rrl_fast %b %0d clocks after release", rrl_fast, since_release));
+            if (last_rrl_fast === 1'b1 && rrl_fast === 1'b0) begin
+                if (!(last_ph2 && !ph2))
+                    fail("rrl_fast fell without ph2");
+                if (periods != FAST_PERIODS)
+                    fail($sformatf("rrl_fast fell after %0d periods, not %0d", periods, FAST_PERIODS));
+                fast_ends++;
+            end
+            if (last_rrl_fast === 1'b0 && last_ph2 && !ph2)
+                late_period_ends++;
 
             // phases and track in chopping
             chopping = settle === 1'b0 && last_settle === 1'b0;
@@ -192,6 +243,8 @@ module chop_clock_tb;
                             fail("the same phase rose twice in a row");
                         phase_age = 0;
                         last_phase = ph1 ? 1 : 2;
+                        if (ph1)
+                            periods++;
                     end else begin
                         phase_age++;
                     end
@@ -202,6 +255,7 @@ module chop_clock_tb;
             end else begin
                 dead_clocks = 0;
                 last_phase = 2;
+                periods = 0;
                 if (track !== 1'b0)
                     fail("track high outside chopping");
             end
@@ -209,6 +263,7 @@ module chop_clock_tb;
             last_settle = settle;
             last_ph1 = ph1;
             last_ph2 = ph2;
+            last_rrl_fast = rrl_fast;
             last_chopping = chopping;
 
             if (checked == CLOCKS) begin
@@ -216,8 +271,16 @@ module chop_clock_tb;
                     fail("the resets missed settle, the release sequence or chopping");
                 if (settle_ends < 3)
                     fail("fewer than three release sequences ran to the end of settle");
+                if (fast_ends < 2)
+                    fail("fewer than two release sequences ran to the fall of rrl_fast");
+                if (late_period_ends < 2)
+                    fail("fewer than two period ends seen with rrl_fast already low");
+                if (later_sequences < 2)
+                    fail("fewer than two settle sequences ran to their end after a fall of rrl_fast");
                 $display("resets: %0d in settle, %0d in the release sequence, %0d in chopping; settle ended %0d times",
                          resets_in_settle, resets_in_release, resets_in_chopping, settle_ends);
+                $display("rrl_fast fell %0d times and stayed low through %0d period ends, %0d later settle sequences",
+                         fast_ends, late_period_ends, later_sequences);
                 $display("failures = %0d", failures);
                 $display("checked = %0d", checked);
                 $finish;

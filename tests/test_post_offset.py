@@ -29,6 +29,7 @@ def test_known_answer(tmp_path, run_post):
     assert figures["vos_uv"] == [pytest.approx(30.0, abs=0.01), pytest.approx(12.0, abs=0.01),
                                  pytest.approx(10.0, abs=0.01)]
     assert figures["dvos_uv"] == [pytest.approx(40.0, abs=0.01)]
+    assert figures["tap_step_mv"] == pytest.approx([20.0, 20.0, 20.0], abs=1e-6)
 
 
 def test_offsets_keep_their_order(tmp_path, run_post):

@@ -28,10 +28,11 @@ def run(script, folder):
 
 @pytest.mark.parametrize("script, names", [
     ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua", "adc_gain", "tail_ua"] + ["headroom_mv"] * 5
-     + ["iin_p_na", "iin_n_na"]),
-    ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 3 + ["adc_deviation_mv"] * 3),
-    ("post_unequal_lines.py", ["vos_uv"]),
-    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv"]),
+     + ["iin_p_na", "iin_n_na", "tap_step_mv", "tap_step_error_pct"]),
+    ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 3 + ["adc_deviation_mv"] * 3
+     + ["tap_step_mv"] * 3),
+    ("post_unequal_lines.py", ["vos_uv", "tap_step_mv"]),
+    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv", "tap_mv"]),
 ])
 def test_script_prints_figures(tmp_path, script, names):
     write_all(tmp_path)

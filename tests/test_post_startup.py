@@ -33,6 +33,7 @@ def test_known_answer(tmp_path, run_post):
     assert figures["t_us"] == [pytest.approx(19.125 + 0.125 + 20 - 9.99, abs=1e-3)]
     assert figures["vg_release_mv"] == [pytest.approx(0.2, abs=1e-3)]
     assert figures["out_reset_mv"] == [pytest.approx(3.0, abs=1e-3)]
+    assert figures["tap_mv"] == [pytest.approx(20.0, abs=1e-6)]
 
 
 @pytest.mark.parametrize("tau", [1e-6, 2e-6, 8e-6])

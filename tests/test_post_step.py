@@ -42,6 +42,8 @@ def test_known_answer(tmp_path, run_post):
     assert figures["settle_us"] == [pytest.approx(7.0, abs=1e-3)]
     assert figures["ripple_mv"] == [pytest.approx(10.0, abs=1e-3)]
     assert figures["idd_ua"] == [pytest.approx(210.0, abs=1e-3)]
+    assert figures["tap_step_mv"] == [pytest.approx(21.05, abs=1e-6)]
+    assert figures["tap_step_error_pct"] == [pytest.approx(0.0, abs=1e-6)]
 
 
 @pytest.mark.parametrize("tap_sign, out_sign, gain", [(1, 1, 20.0), (1, -1, -20.0), (-1, 1, -20.0), (-1, -1, 20.0)])
@@ -148,6 +150,27 @@ def test_idd_is_the_baseline_mean(tmp_path, run_post):
     assert run_post(post_step)["idd_ua"] == [pytest.approx(105.0, abs=1e-3)]
 
 
+# tap step against its set voltage
+
+@pytest.mark.parametrize("tap_step, set_step, error", [
+    (20.4e-3, 20e-3, 2.0), (19.6e-3, 20e-3, 2.0), (29.1e-3, 20e-3, 45.5), (-20.2e-3, -20e-3, 1.0)])
+def test_tap_step_error(tmp_path, run_post, tap_step, set_step, error):
+    record, _ = synthetic.step_record(tap_step=tap_step, set_step=set_step, out_step=20 * tap_step)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["tap_step_mv"] == [pytest.approx(tap_step * 1e3, abs=1e-6)]
+    assert figures["tap_step_error_pct"] == [pytest.approx(error, abs=1e-6)]
+
+
+def test_tap_step_counts_the_baseline(tmp_path, run_post):
+    """A tap that sits 1 mV up before the step reads the same step."""
+    record, _ = synthetic.step_record(tap_before=1e-3, tap_step=20e-3, set_step=20e-3, out_step=0.4)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["tap_step_mv"] == [pytest.approx(20.0, abs=1e-6)]
+    assert figures["tap_step_error_pct"] == [pytest.approx(0.0, abs=1e-6)]
+
+
 # first-stage margins and input current
 
 def test_margins_known_answer(tmp_path, run_post):
@@ -219,10 +242,16 @@ def test_without_tap_data_fails(signoff_dir):
     refused(signoff_dir, record, "missing column vtap", [name for name in COLUMNS if name != "vtap"])
 
 
-@pytest.mark.parametrize("column", ["margin_load", "iin_n", "itail"])
+@pytest.mark.parametrize("column", ["margin_load", "iin_n", "itail", "vset"])
 def test_without_margin_or_current_fails(signoff_dir, column):
     record, _ = synthetic.step_record()
     refused(signoff_dir, record, f"missing column {column}", [name for name in COLUMNS if name != column])
+
+
+def test_set_step_too_small(signoff_dir, capsys):
+    record, _ = synthetic.step_record(set_step=0.5e-3)
+    refused(signoff_dir, record, "set step of 0.500 mV is under 1 mV")
+    assert capsys.readouterr().out == ""
 
 
 def test_settle_never_falls(signoff_dir):

@@ -9,7 +9,9 @@ from cases import synthetic
 def test_known_answer(tmp_path, run_post, vos, expected):
     record, _ = synthetic.offset_record(vos)
     synthetic.write_record(tmp_path / "offset_lines.dat", record)
-    assert run_post(post_unequal_lines)["vos_uv"] == [pytest.approx(expected, abs=0.01)]
+    figures = run_post(post_unequal_lines)
+    assert figures["vos_uv"] == [pytest.approx(expected, abs=0.01)]
+    assert figures["tap_step_mv"] == [pytest.approx(20.0, abs=1e-6)]
 
 
 def test_dead_amplifier_is_refused(tmp_path, monkeypatch):

@@ -111,7 +111,7 @@ def exponential_step(time, start, delta, tau):
     return np.where(elapsed >= 0, delta * (1 - np.exp(-np.clip(elapsed, 0, None) / tau)), 0.0)
 
 
-def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, tap_step=21.05e-3,
+def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, tap_step=21.05e-3, set_step=None,
                 out_before=2e-3, out_step=0.421, tau=1e-6, ripple=5e-3, spike=50e-3,
                 idd=210e-6, idd_swing=20e-6, tail=0.0, clocks=64, margins=(0.09, 0.1, 0.07, 0.072, 0.5),
                 iin=(100e-9, -100e-9), itail=40e-6, seed=1):
@@ -119,7 +119,8 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
 
     The tap ramps over 100 ns from step_at, so its midpoint, which the
     output step follows, is step_at + 50 ns. Without step_at the step comes
-    a quarter period after the twelfth ph1 rise."""
+    a quarter period after the twelfth ph1 rise. The set voltage ramps with
+    the tap, by tap_step unless set_step is given."""
     rises = ph1_rises(release, duration, clocks) if release is not None else np.array([])
     if step_at is None:
         step_at = (rises[12] if len(rises) > 12 else 53.2e-6) + PERIOD / 4 - 50e-9
@@ -128,6 +129,8 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
     settle_pts, ph1_pts = logic_points(release, duration, clocks)
     tap_pts = [(0.0, tap_before), (step_at, tap_before), (step_at + 100e-9, tap_before + tap_step),
                (duration, tap_before + tap_step)]
+    set_step = tap_step if set_step is None else set_step
+    set_pts = [(0.0, 0.0), (step_at, 0.0), (step_at + 100e-9, set_step), (duration, set_step)]
     ripple_pts = ripple_points(rises, duration, ripple)
     track_pts = track_points(release, duration, clocks)
     spike_pts = spike_points(track_rises(track_pts), spike)
@@ -145,6 +148,7 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
         "settle": evaluate(time, settle_pts),
         "track": track,
         "idd": idd + idd_swing * (4 * track / VDD - 1),
+        "vset": evaluate(time, set_pts),
         "iin_p": np.full_like(time, iin[0]),
         "iin_n": np.full_like(time, iin[1]),
         "itail": np.full_like(time, itail),
