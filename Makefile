@@ -69,7 +69,7 @@ datasheet: setup
 	$(VENV_PYTHON) doc/characteristics.py $(VALUES) --run "$(RUN)" $(if $(LEAVE_OUT),--leave-out $(LEAVE_OUT))
 	$(VENV_PYTHON) doc/plot_characteristics.py $(VALUES) --run "$(RUN)"
 
-# the model's long records at tt, outside CI: noise spectrum, transfer function, offset over 30 samples
+# the model's long records at tt, outside CI: noise spectrum, transfer function, offset and ripple over 30 samples
 MODEL_JOBS ?= 2
 model-records: build layout setup
 	rm -rf build/model

@@ -10,7 +10,7 @@ TRACKS_PER_PERIOD = 2
 MIN_ROWS = 10
 
 TRANSIENT_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track", "idd")
-STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup")
+STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup", "fast")
 MARGIN_COLUMNS = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
 STEP_COLUMNS = TRANSIENT_COLUMNS + ("vset", "iin_p", "iin_n", "itail") + MARGIN_COLUMNS
 
@@ -142,6 +142,26 @@ def ripple_mask(time, ph1, track, start, stop):
     if not np.any(keep):
         raise MeasureError(f"no output samples left for the ripple from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
     return keep
+
+
+def chopping_ripple(time, vout, keep, periods):
+    """Peak-to-peak of the part of vout that changes sign from one phase to the other.
+
+    Each period is read at the same offsets in both halves, and half their difference keeps the triangle
+    that the chopped offset leaves, while the chopper-edge transient and the adc's kickback, alike in both
+    halves, drop out. Offsets where either half is left out by keep are skipped."""
+    parts = []
+    for start, stop in periods:
+        half = 0.5 * (stop - start)
+        offsets = np.linspace(0.0, half, 2001)[:-1]
+        first, second = start + offsets, start + half + offsets
+        kept = (np.interp(first, time, keep.astype(float)) == 1) & (np.interp(second, time, keep.astype(float)) == 1)
+        odd = 0.5 * (np.interp(first[kept], time, vout) - np.interp(second[kept], time, vout))
+        parts += [odd, -odd]
+    values = np.concatenate(parts) if parts else np.array([])
+    if len(values) == 0:
+        raise MeasureError("no pairs of output samples left for the chopping ripple")
+    return float(np.ptp(values))
 
 
 def sample_errors(record, periods):

@@ -37,13 +37,13 @@ def half_periods(time, ph1, start):
 
 
 def ripple_amplitudes(time, vout, spans):
-    """Signed ripple amplitude of each half period but the first, from the step of the half-period mean.
+    """Signed ripple amplitude of each half period but the first and the last, from its mean against its neighbours.
 
-    The chopped offset moves the mean by twice the amplitude from one half period to the next, whereas the
-    edge spikes and the adc's kickback are alike in both halves and drop out."""
+    The chopped offset moves the mean by twice the amplitude from one half period to the next. The edge spikes
+    and the adc's kickback are alike in both halves, and the second difference also drops a linear drift."""
     means = np.array([measure.window_mean(time, vout, begin, end) for begin, end, _ in spans])
     signs = np.array([sign for _, _, sign in spans])
-    return 0.5 * signs[1:] * np.diff(means), spans[1:]
+    return 0.25 * signs[1:-1] * (2 * means[1:-1] - means[:-2] - means[2:]), spans[1:-1]
 
 
 def main():
@@ -76,25 +76,35 @@ def main():
     measure.report("tap_mv", tap * 1e3)
 
     # ripple-reduction loop after the power-up reset
-    # the first period after release holds the main loop's own settling, so the ratios start after it
+    # the fast window converges to the level that the integrator's offset leaves, so each amplitude is read
+    # against the mean of the last two before rrl_fast falls
+    fast_end = measure.crossings(time, record["fast"], measure.threshold(record["fast"]), "fall")
+    fast_end = fast_end[fast_end > release]
+    if len(fast_end) == 0:
+        raise measure.MeasureError("rrl_fast does not fall after settle")
     spans = half_periods(time, record["ph1"], periods[1, 0])
+    spans = [span for span in spans if span[1] <= fast_end[0] + 0.5 * measure.DEAD_CLOCK]
     amplitudes, spans = ripple_amplitudes(time, record["vout"], spans)
-    large = np.abs(amplitudes) >= RATIO_FLOOR
+    if len(amplitudes) < 4:
+        raise measure.MeasureError(f"the fast window holds {len(amplitudes)} readable half periods, under 4")
+    deviations = amplitudes - np.mean(amplitudes[-2:])
+    large = np.abs(deviations) >= RATIO_FLOOR
     count = int(np.argmin(large)) if not np.all(large) else len(large)
     # with no offset to remove there is no ratio to read, and a row that asks for one finds none and fails
     if count >= 3:
-        for ratio in amplitudes[1:count] / amplitudes[:count - 1]:
+        for ratio in deviations[1:count] / deviations[:count - 1]:
             measure.report("rrl_ratio", ratio)
 
+    # the chopping ripple alone, since the chopper-edge transient that a held input leaves is alike in both phases
     converged = None
-    for begin, end, _ in spans:
-        keep = measure.ripple_mask(time, record["ph1"], record["track"], begin, end)
-        if np.ptp(record["vout"][keep]) > CONVERGED:
+    for start, stop in periods[1:]:
+        keep = measure.ripple_mask(time, record["ph1"], record["track"], start, stop)
+        if measure.chopping_ripple(time, record["vout"], keep, [(start, stop)]) > CONVERGED:
             converged = None
         elif converged is None:
-            converged = begin
+            converged = start
     if converged is None:
-        raise measure.MeasureError(f"the ripple never stays within {CONVERGED * 1e3:.0f} mVpp after release")
+        raise measure.MeasureError(f"the chopping ripple never stays within {CONVERGED * 1e3:.0f} mVpp after release")
     measure.report("rrl_converge_us", (converged - release) * 1e6)
 
 

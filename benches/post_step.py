@@ -43,6 +43,7 @@ def main():
         raise measure.MeasureError(f"fewer than two whole periods start {RIPPLE_AFTER * 1e6:.0f} us after the step")
     after = measure.ripple_mask(time, record["ph1"], record["track"], late[0, 0], late[-1, 1])
     ripple_after = np.ptp(record["vout"][after])
+    chopping_after = measure.chopping_ripple(time, record["vout"], after, late)
     sample_error = max(np.max(measure.sample_errors(record, step.baseline)),
                        np.max(measure.sample_errors(record, step.final)))
 
@@ -55,6 +56,7 @@ def main():
     measure.report("ripple_mv", ripple * 1e3)
     measure.report("ripple_after_mv", ripple_after * 1e3)
     measure.report("sample_error_mv", sample_error * 1e3)
+    measure.report("chopping_ripple_after_mv", chopping_after * 1e3)
     measure.report("idd_ua", measure.span_mean(time, record["idd"], step.baseline) * 1e6)
     measure.report("adc_gain", step.adc_gain(record))
     measure.report("tail_ua", measure.span_mean(time, record["itail"], step.final) * 1e6)

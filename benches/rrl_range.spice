@@ -39,6 +39,9 @@ let middle = floor(length(vint) / 2)
 let gm = deriv(correction) / deriv(vint)
 let gm4 = 1e6 * gm[middle]
 echo "gm4_us = $&gm4"
+let gain = deriv(vint) / deriv(vdiff)
+let a3 = abs(gain[middle])
+echo "a3 = $&a3"
 let swing = vint[length(vint) - 1] - vint[0]
 echo "vint_swing_v = $&swing"
 .endc

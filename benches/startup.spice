@@ -38,7 +38,7 @@ xadc_n outn track vref vdd 0 adc_input
 .tran 5n {tend} 0 10n
 
 .control
-save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) v(vdd) v(xdut.vg_p) v(xdut.vg_n) i(vidd)
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) v(rrl_fast) v(vdd) v(xdut.vg_p) v(xdut.vg_n) i(vidd)
 run
 set wr_singlescale
 set wr_vecnames
@@ -47,6 +47,7 @@ let vout = v(outp) - v(outn)
 let idd = i(vidd)
 let vgdiff = v(xdut.vg_p) - v(xdut.vg_n)
 let vsup = v(vdd)
-wrdata startup.dat vtap vout ph1 settle track idd vgdiff vsup
+let fast = v(rrl_fast)
+wrdata startup.dat vtap vout ph1 settle track idd vgdiff vsup fast
 .endc
 .end

@@ -222,3 +222,71 @@ in the CI run on a0ba2f0 that the README names, with the drawn cells extracted.
        after the release of settle, and any figure of 13.26 us means that the first period average
        after release is already within 1%.
      - ``startup.t_us`` at every corner and in the crossings.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the work beyond the specification (the ripple-reduction loop, the main loop's
+bandwidth, gain 10 and the rest of the core drawn) was read once more against the specification,
+the landed circuits and the README's measured figures. The faults below are fixed in the plan. U3
+and U4 concern steps that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A signal step moves the output mostly within one half period, so the demodulator leaves a
+       net charge of about Csense times 0.3 V on Cint for a 0.4 V output step. A loop fast enough
+       to converge after reset would then bring back tens of mVpp of ripple after every step, and
+       more after a ±40 mV reversal, while a ripple row read only before the step still passes.
+     - serious
+     - The integrator is fast only for 8 chopping periods after the power-up reset (chop_clock's
+       rrl_fast) and about 170 times slower after it, by switching Cint. Cint is cleared only in
+       the reset that follows rst_n (rrl_clear). The ripple is read before and after the step and
+       after a reversal.
+     - ``step.ripple_mv`` and ``step.ripple_after_mv`` (at most 5 mVpp) and
+       ``step.sample_error_mv`` (at most 5 mV) at the four corners with 8 samples;
+       ``step.ripple_after_mv`` and ``step.gain`` after a reversal from +40 to -40 mV at ss_hot
+       and at ff, 1.62 V, 105 C, resistors low (signoff/crossings.toml); the logic bench and reset
+       test for rrl_clear and rrl_fast.
+   * - U2
+     - With the phases held the demodulator does not rectify, so a held-phase loop gain of the
+       ripple-reduction loop neither crosses unity nor shows the real loop, and the flat path
+       through Csense and Cint adds feedback to the noise and loop benches that the chopped
+       circuit does not have.
+     - serious
+     - Stability is shown in transient, as the ratio of successive half-period ripple amplitudes
+       after the power-up reset. The noise and loop decks hold vint with a bench-only fixture, a
+       noiseless 100 MOhm across each integrating capacitor in series with the integrator's output
+       common mode over vcmi, print that level and keep the injector's noise.
+     - ``startup.rrl_ratio`` (0.05 to 0.9, a change of sign reads negative) and
+       ``startup.rrl_converge_us`` (at most 40 us) with 0.5 uA planted between the first stage's
+       outputs, at the four corners; ``noise.op_rrl_level_v`` and ``loop.op_rrl_level_v`` printed;
+       ``noise.vn_nv`` within 5% of each corner's figure before the loop (rows rrl_noise_*).
+   * - U3
+     - A 40 mV step in gain 10 moves the same chopper-edge charge as the gain-20 full scale, and
+       at ±80 mV the pair's common source follows the lower gate by about 120 mV.
+     - serious
+     - The input stack is budgeted for the doubled excursion before the gain-10 capacitors are
+       chosen, and the crossings gain 80 mV gain-10 steps.
+     - gain 10 is not built yet.
+   * - U4
+     - Drawing the ota and bias renumbers their devices, so the rows and model groups that read a
+       device by name could no longer run.
+     - serious
+     - Margins from labelled nets against a bench-only probe device, and the model's noise
+       grouped by the nets each device connects.
+     - the ota and bias are not drawn yet.
+   * - U5
+     - CI time was budgeted from old run times, and any slowdown from the loop and the drawn cells
+       passes 30 minutes.
+     - serious
+     - Budgets come from measured run times. .ci/run shares the cores by ``signoff run -j`` and
+       never by priority, and the README gives the measured wall time, CPU time and step-run time.
+     - the README's CI figures, measured in a clean clone on eight cores.

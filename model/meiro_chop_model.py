@@ -141,3 +141,30 @@ def total_offset(*terms):
 
 def triangular_ripple(gm1, raw_offset, miller, half_period=CHOP_PERIOD / 2):
     return gm1 * abs(raw_offset) * half_period / miller
+
+
+# ripple-reduction loop
+
+FAST_PERIODS = 8
+
+
+def ripple_per_current(miller, half_period=CHOP_PERIOD / 2):
+    """Peak-to-peak triangle at the output for each ampere of DC difference at the first stage's outputs."""
+    return half_period / miller
+
+
+def loop_rate(miller, gm4, sense, integrating):
+    """Share of the ripple that the loop removes in one half period."""
+    return ripple_per_current(miller) * gm4 * sense / integrating
+
+
+def integrator_floor(gm1, raw_offset, gm4, vos3, a3):
+    """Offset between the virtual grounds while the injector holds the first stage's offset current.
+
+    Every edge moves the sense plates across that offset, and the loop settles where the ripple's own
+    sense charge over a half period cancels it, a ripple of about the same size."""
+    return abs(vos3 + gm1 * raw_offset / gm4 / a3)
+
+
+def loop_ripple(open_ripple, fast_rate, floor, half_periods=2 * FAST_PERIODS):
+    return open_ripple * abs(1 - fast_rate) ** half_periods + floor

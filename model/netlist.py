@@ -50,6 +50,14 @@ def wiring_capacitance(elements, net, plates):
     return total
 
 
+def element(elements, name):
+    """The words of one element line, found by its instance name."""
+    for words in elements:
+        if words[0].lower() == name.lower():
+            return words
+    raise SimulationError(f"no element {name}")
+
+
 def miller_capacitor(elements, node):
     """Width and length of the MIM capacitor from the net."""
     for words in elements:

@@ -50,6 +50,18 @@ def input_network(environment, folder):
     return printed, path, feedback
 
 
+def ripple_loop(environment, folder, cells):
+    sense = netlist.element(netlist.subcircuit(cells, "ripple_loop"), "xcs_p")
+    fast = netlist.element(netlist.subcircuit(cells, "rrl_integrator"), "xcfast_p")
+    slow = netlist.element(netlist.subcircuit(cells, "rrl_integrator"), "xcslow_p")
+    sizes = {}
+    for name, words in (("sense", sense), ("fast", fast), ("slow", slow)):
+        found = netlist.parameters(words)
+        sizes |= {f"{name}_w": netlist.number(found["w"]), f"{name}_l": netlist.number(found["l"])}
+    text = compose(ROOT / "benches/model_rrl.spice", environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], sizes)
+    return values(run("rrl", text, folder), ["rrl_gm4_s", "rrl_a3", "rrl_vos3_v", "rrl_sense_f", "rrl_fast_f", "rrl_slow_f"])
+
+
 def chopper_edges(environment, folder, cells, vcmi, first_level, ratio):
     (Path(folder) / "output_chopper.spice").write_text(netlist.output_chopper(netlist.subcircuit(cells, "ota")))
     text = compose(ROOT / "benches/model_edges.spice", environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
@@ -145,10 +157,19 @@ def main():
     edge_offset = model.edge_offset(edges["quiet"], slope_input)
     chopper_offset = model.output_chopper_offset(edges["output_chopper"], slope_input)
     ripple = model.triangular_ripple(stage["stage_gm1_s"], stage["stage_vos_raw_v"], stage["stage_miller_f"])
+    loop = ripple_loop(environment, folder, cells)
+    fast_rate = model.loop_rate(stage["stage_miller_f"], loop["rrl_gm4_s"], loop["rrl_sense_f"], loop["rrl_fast_f"])
+    slow_rate = model.loop_rate(stage["stage_miller_f"], loop["rrl_gm4_s"], loop["rrl_sense_f"],
+                                loop["rrl_fast_f"] + loop["rrl_slow_f"])
+    floor = model.integrator_floor(stage["stage_gm1_s"], stage["stage_vos_raw_v"], loop["rrl_gm4_s"], loop["rrl_vos3_v"],
+                                   loop["rrl_a3"])
     figures |= {"vos_choppers_uv": edge_offset * 1e6, "vos_output_chopper_uv": chopper_offset * 1e6,
                 "vos_uv": model.total_offset(edge_offset, chopper_offset) * 1e6,
                 "gm1_us": stage["stage_gm1_s"] * 1e6, "miller_pf": stage["stage_miller_f"] * 1e12,
-                "vos_ota_raw_mv": stage["stage_vos_raw_v"] * 1e3, "ripple_mv": ripple * 1e3}
+                "vos_ota_raw_mv": stage["stage_vos_raw_v"] * 1e3, "ripple_open_mv": ripple * 1e3,
+                "rrl_fast_rate": fast_rate, "rrl_slow_rate": slow_rate, "rrl_gm4_us": loop["rrl_gm4_s"] * 1e6,
+                "rrl_vos3_mv": loop["rrl_vos3_v"] * 1e3, "rrl_a3": loop["rrl_a3"],
+                "ripple_mv": model.loop_ripple(ripple, fast_rate, floor) * 1e3}
 
     write_records(folder, stage_sweep, attenuation, math.hypot(terms["chopper"], terms["lines"]), gain, bandwidth)
     for name, value in figures.items():

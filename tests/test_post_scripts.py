@@ -27,19 +27,22 @@ def run(script, folder):
 
 
 @pytest.mark.parametrize("script, names", [
-    ("post_step.py", ["gain", "settle_us", "ripple_mv", "idd_ua", "adc_gain", "tail_ua"] + ["headroom_mv"] * 5
+    ("post_step.py", ["gain", "settle_us", "ripple_mv", "ripple_after_mv", "sample_error_mv", "chopping_ripple_after_mv", "idd_ua", "adc_gain", "tail_ua"] + ["headroom_mv"] * 5
      + ["iin_p_na", "iin_n_na", "tap_step_mv", "tap_step_error_pct"]),
     ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 3 + ["adc_deviation_mv"] * 3
      + ["tap_step_mv"] * 3),
     ("post_unequal_lines.py", ["vos_uv", "tap_step_mv"]),
-    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv", "tap_mv"]),
+    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv", "tap_mv", "rrl_ratio", "rrl_converge_us"]),
 ])
 def test_script_prints_figures(tmp_path, script, names):
     write_all(tmp_path)
     result = run(script, tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == names
+    printed = [line.split(" = ")[0] for line in lines]
+    # the start-up post prints one rrl_ratio for each pair of half periods that it can read
+    printed = [name for index, name in enumerate(printed) if name != "rrl_ratio" or printed[index - 1] != "rrl_ratio"]
+    assert printed == names
     for line in lines:
         float(line.split(" = ")[1])
 

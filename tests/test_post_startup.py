@@ -158,3 +158,33 @@ def test_missing_column_fails(signoff_dir, column):
 def test_short_record_fails(signoff_dir):
     record, _ = synthetic.startup_record(duration=26e-6)
     refused(signoff_dir, record, "ph1 does not toggle")
+
+
+def test_ripple_reduction_ratio_and_convergence(tmp_path, run_post):
+    record, release = synthetic.startup_record(ripple=60e-3, ripple_decay=0.7, tau=0.5e-6)
+    write_startup(tmp_path, record)
+    figures = run_post(post_startup)
+    ratios = figures["rrl_ratio"]
+    assert len(ratios) >= 3
+    assert ratios == [pytest.approx(0.7, abs=0.04)] * len(ratios)
+    # the chopping ripple falls under 5 mVpp a few periods into the fast window, at a period boundary
+    starts = (synthetic.ph1_rises(release, 160e-6) - release) * 1e6
+    converged = figures["rrl_converge_us"][0]
+    assert starts[1] < converged < starts[6]
+    assert np.min(np.abs(starts - converged)) < 0.01
+
+
+def test_no_ratio_without_ripple(tmp_path, run_post):
+    record, _ = synthetic.startup_record(ripple=0.1e-3, tau=0.5e-6)
+    write_startup(tmp_path, record)
+    figures = run_post(post_startup)
+    assert "rrl_ratio" not in figures
+    assert len(figures["rrl_converge_us"]) == 1
+
+
+def test_ripple_that_stays_fails(tmp_path, monkeypatch):
+    record, _ = synthetic.startup_record(ripple=20e-3, tau=0.5e-6)
+    write_startup(tmp_path, record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="never stays within"):
+        post_startup.main()

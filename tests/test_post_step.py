@@ -384,3 +384,64 @@ def test_track_window_missing_fails(signoff_dir, from_end):
     add_over(record, start, start + PERIOD / 2, "track", -synthetic.VDD)
     record["track"] = np.clip(record["track"], 0.0, None)
     refused(signoff_dir, record, "track falls 1 times")
+
+
+def test_ripple_after_known_answer(tmp_path, run_post):
+    record, _ = synthetic.step_record(ripple=10e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["ripple_after_mv"] == [pytest.approx(20.0, abs=1e-3)]
+
+
+def test_ripple_after_leaves_out_edges_and_track_starts(tmp_path, run_post):
+    """A spike right after a chopper edge or a track start is left out, one in mid-phase is kept."""
+    for place, kept in (("edge", False), ("track", False), ("middle", True)):
+        record, midpoint = synthetic.step_record()
+        start = record["time"][-1] - 1.5 * PERIOD
+        if place == "track":
+            edges = measure.rising_edges(record["time"], record["track"])
+            spot = edges[edges >= start][0] + 100e-9
+        else:
+            edges = measure.rising_edges(record["time"], record["ph1"])
+            spot = edges[edges >= start][0] + (200e-9 if place == "edge" else 1e-6)
+        add_over(record, spot - 5e-9, spot + 5e-9, "vout", 30e-3)
+        write_step(tmp_path, record)
+        ripple = run_post(post_step)["ripple_after_mv"][0]
+        if kept:
+            assert ripple > 30.0
+        else:
+            assert ripple == pytest.approx(10.0, abs=1e-3)
+
+
+def test_ripple_after_starts_20_us_after_the_step(tmp_path, run_post):
+    record, midpoint = synthetic.step_record()
+    add_over(record, midpoint + 15e-6, midpoint + 15.01e-6, "vout", 30e-3)
+    add_over(record, midpoint + 26e-6, midpoint + 26.01e-6, "vout", 30e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["ripple_after_mv"][0] > 30.0
+    record, midpoint = synthetic.step_record()
+    add_over(record, midpoint + 15e-6, midpoint + 15.01e-6, "vout", 30e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["ripple_after_mv"] == [pytest.approx(10.0, abs=1e-3)]
+
+
+def test_sample_error_of_the_triangle(tmp_path, run_post):
+    """The track ends sit 1.875 us into each phase, where the triangle of the ripple points reads
+    3/4 of its peak against a period mean of zero."""
+    record, _ = synthetic.step_record(ripple=10e-3, spike=0.0)
+    write_step(tmp_path, record)
+    error = run_post(post_step)["sample_error_mv"][0]
+    ends = measure.track_ends(record["time"], record["track"])
+    rises = measure.rising_edges(record["time"], record["ph1"])
+    phase = (ends[-1] - rises[rises < ends[-1]][-1]) % (PERIOD / 2)
+    assert error == pytest.approx(10.0 * (1 - 4 * abs(phase - PERIOD / 4) / PERIOD), abs=0.05)
+
+
+@pytest.mark.parametrize("tail", [0.0, 0.1])
+def test_chopping_ripple_keeps_the_triangle_only(tmp_path, run_post, tail):
+    """The edge tail, alike in both phases, leaves the chopping ripple alone but not the plain ripple."""
+    record, _ = synthetic.step_record(ripple=10e-3, tail=tail)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["chopping_ripple_after_mv"] == [pytest.approx(20.0, abs=0.1)]
+    if tail:
+        assert figures["ripple_after_mv"][0] > 21.0

@@ -10,6 +10,7 @@ RELEASE = 5.0745e-6
 
 MARGIN_NAMES = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
 EDGE_TAU = 0.7e-6
+FAST_PERIODS = 8
 
 
 def ph1_rises(release, stop, clocks=64):
@@ -171,7 +172,7 @@ def offset_record(vos, duration=72e-6, gain=20.0, **options):
 
 def startup_record(duration=160e-6, ramp_start=0.0, ramp=10e-6, reset_at=15e-6, release=None,
                    tap=20e-3, gain=20.0, out_reset=3e-3, out_release=-0.1, tau=4e-6,
-                   vg_first=0.4e-3, vg_later=-0.2e-3, ripple=5e-3, idd=210e-6, seed=2):
+                   vg_first=0.4e-3, vg_later=-0.2e-3, ripple=2e-3, ripple_decay=1.0, idd=210e-6, seed=2):
     """Supply ramp from 0, tap input held, output settling from its reset value."""
     if release is None:
         release = reset_at + 2 * CLOCK + 64 * CLOCK
@@ -196,13 +197,14 @@ def startup_record(duration=160e-6, ramp_start=0.0, ramp=10e-6, reset_at=15e-6, 
     record = {
         "time": time,
         "vtap": np.full_like(time, tap),
-        "vout": vout + evaluate(time, ripple_pts),
+        "vout": vout + evaluate(time, ripple_pts) * ripple_decay ** (np.clip(time - rises[0], 0, None) / (PERIOD / 2)),
         "ph1": evaluate(time, ph1_pts) * scale,
         "settle": evaluate(time, settle_pts) * scale,
         "track": evaluate(time, track_pts) * scale,
         "idd": np.full_like(time, idd) * scale,
         "vgdiff": evaluate(time, vg_pts),
         "vsup": supply,
+        "fast": np.where(time < rises[0] + FAST_PERIODS * PERIOD, VDD, 0.0) * scale,
     }
     return record, release
 

@@ -2,7 +2,7 @@
 
 meiro-chop is a chopper-stabilized, capacitively coupled instrumentation amplifier on SKY130 for on-die power telemetry. It senses the millivolt drop across a metal shunt in a processor's core rail at 0.6 to 1.2 V, amplifies it by 20 and drives the sampling input of an ADC. It runs from 1.62 to 1.98 V at junction temperatures of 0 to 105 C, and holds its residual input offset within 50 uV without trim.
 
-Chopping at 250 kHz moves the OTA's offset and flicker noise out of the 40 kHz signal band. The input chopper turns the shunt voltage into a square wave across the input capacitors Cin, the first stage amplifies it at the chopping frequency, and the output chopper between the two stages returns it to baseband, where the Miller second stage integrates it. The feedback chopper modulates the output again before the feedback capacitors Cfb, so the charges of Cin and Cfb cancel at the virtual ground in both phases and the gain is Cin/Cfb = 20.
+Chopping at 250 kHz moves the OTA's offset and flicker noise out of the 40 kHz signal band. The input chopper turns the shunt voltage into a square wave across the input capacitors Cin, the first stage amplifies it at the chopping frequency, and the output chopper between the two stages returns it to baseband, where the Miller second stage integrates it. The feedback chopper modulates the output again before the feedback capacitors Cfb, so the charges of Cin and Cfb cancel at the virtual ground in both phases and the gain is Cin/Cfb = 20. The first stage's own offset leaves the output chopper as a 250 kHz square current, which the Miller stage turns into a triangle at the output. A ripple-reduction loop senses that triangle through small capacitors, demodulates it in phase with the output chopper, integrates it and sinks a correcting current from the first stage's outputs, so that single ADC samples sit close to the period average.
 
 ```
  rail ── shunt 1 mOhm ──┬── 200 Ohm, 0.5 pF ── inp ─┐                 ┌──── feedback chopper (crossed) ◄───┐
@@ -12,7 +12,10 @@ Chopping at 250 kHz moves the OTA's offset and flicker noise out of the 40 kHz s
                                                                                ▲                         ▲  ▲
                                                             input_bias (pseudo-resistors, reset)      cmfb  bias ◄── ibias 10 uA
  clk 16 MHz ──► chop_clock ──► buf_2 ──► ph1, ph2, settle ──► choppers, output chopper, reset switches
+                                    ├──► rrl_clear, rrl_fast ──► ripple_loop
                                     └──► track ──► ADC track and hold
+
+ outp/outn ──► Csense 14 fF ──► demodulator ──► integrator, Cint 47 fF fast, 8 pF slow ──► injector ──► first-stage outputs
 ```
 
 The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of the shunt, so a load current gives a positive output step.
@@ -157,6 +160,7 @@ With nominal devices the OTA's raw offset is zero, so the model's triangular rip
 | outp, outn | output | vdd/2 common mode, ±0.8 V differential at full scale, ±0.9 V at the ADC's hold instant | ADC sampling input |
 | ibias | input | 10 uA into the pin | reference current |
 | ph1, ph2, settle | input | vdd logic | from chop_clock |
+| rrl_clear, rrl_fast | input | vdd logic | clear and fast window of the ripple-reduction loop, from chop_clock |
 
 | chop_clock port | Direction | Use |
 |---|---|---|
@@ -166,6 +170,8 @@ With nominal devices the OTA's raw offset is zero, so the model's triangular rip
 | ph2 | output | high for counts 33 to 63 in chopping, high in settle |
 | settle | output | high in reset and for the first 64 clocks after it |
 | track | output | ADC track window, high for counts 23 to 30 and 55 to 62 in chopping, low in reset and settle |
+| rrl_clear | output | high in reset and until the end of the settle sequence that follows it |
+| rrl_fast | output | high in reset and for the first 8 chopping periods after settle falls (FAST_PERIODS), then low until the next reset |
 
 While settle is high both phases are high, so the choppers join their pairs of nodes and the reset switches hold the virtual grounds at vcmi. Every capacitor then holds no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, then both are low for one clock, and ph1 rises on the next clock.
 
@@ -181,22 +187,26 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | cap_array | circuits/cap_array.spice, layout/cap_array.tcl | Cin of 20 units and Cfb of 1 unit a side, cap_mim_m3_1 units of 0.5 pF, top plates on the virtual grounds |
 | input_bias | circuits/input_bias.spice | replica-biased NMOS pseudo-resistors from each virtual ground to vcmi, and the reset switches |
 | input_pair | circuits/input_pair.spice | pfet_01v8 pair in its own n-well tied to the common source, with dummies |
-| ota | circuits/ota.spice | cascoded PMOS tail, NMOS first-stage loads with their own common mode, the output chopper, NMOS second stage with PMOS loads, Miller capacitors and zero resistors |
+| ota | circuits/ota.spice | cascoded PMOS tail, NMOS first-stage loads with their own common mode, the output chopper, a switch that shorts the first stage's outputs in the dead clock, NMOS second stage with PMOS loads, Miller capacitors and zero resistors |
+| ripple_loop | circuits/ripple_loop.spice | sense capacitors from the outputs, the demodulator with its low-swing gate drive and the dead-clock switch that joins the sense plates, and the two cells below |
+| rrl_integrator | circuits/rrl_integrator.spice | PMOS-input integrator with NMOS loads on their own common mode, pseudo-resistors from its inputs to vcmi, fast capacitors always in, slow capacitors switched in when rrl_fast falls, and the clear |
+| rrl_injector | circuits/rrl_injector.spice | NMOS pair with resistor tails and a degeneration resistor, sinking the correction from d_p and d_n |
 | cmfb | circuits/cmfb.spice | continuous-time CMFB amplifier sensing the outputs through 4 MOhm and comparing with vdd/2 |
 | bias | circuits/bias.spice | NMOS mirror from the 10 uA reference, tail and cascode gates, the pseudo-resistor current, and vcmi from a replica of the pair and tail |
 | meiro_chop | circuits/meiro_chop.spice | the top level, instances only |
-| chop_clock | rtl/chop_clock.sv, flow/chop_clock/ | divide-by-64 counter with one clock of dead time, the settle sequence and the ADC track window, and its flow on sky130_fd_sc_hd |
+| chop_clock | rtl/chop_clock.sv, flow/chop_clock/ | divide-by-64 counter with one clock of dead time, the settle sequence, the ADC track window and the ripple-reduction loop's clear and fast window, and its flow on sky130_fd_sc_hd |
 
 ## Benches
 
 | Bench | Deck | Figures |
 |---|---|---|
-| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na and iin_n_na |
+| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, ripple_after_mv, sample_error_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na, iin_n_na, tap_step_mv and tap_step_error_pct; with vstart and vstep set, the reversal in the crossings |
 | offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode |
 | noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
 | loop | benches/loop.spice | pm_diff_deg, pm_cm_deg and the OTA's open-loop gain ota_gain_db in each held phase, with the operating point of its DC fixture |
 | unequal_lines | benches/unequal_lines.spice, post benches/post_unequal_lines.py | vos_uv at 0.9 V with 200 Ohm on the inp line and 1 kOhm on the inn line |
-| startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv |
+| startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv, tap_mv, rrl_ratio and rrl_converge_us; with ioffset set, a planted offset current between the first stage's outputs |
+| rrl_range | benches/rrl_range.spice | range_ua of the injector at each end of the integrator's swing, gm4_us, vint_swing_v |
 | rail_move | benches/rail_move.spice, post benches/post_step.py | gain after a rail change and a new reset |
 | vg_dc | benches/vg_dc.spice | vg_diff_mv, r_path_gohm |
 | chopper_ron | benches/chopper_ron.spice | ron_ohm at 0.6, 0.9 and 1.2 V |
@@ -204,19 +214,21 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | pair_offset | benches/pair_offset.spice | vos_mv of the input pair with its drains held level |
 | sinad | benches/sinad.spice, post benches/post_sinad.py | sinad_db of the period means and sinad_single_db, at ss_cold outside CI |
 | rejection | benches/rejection.spice, post benches/post_rejection.py | psrr_db and rail_rejection_db with the output at each tone, at tt outside CI |
-| model | command model/run_model.py, decks benches/model_stage.spice, model_input.spice, model_edges.spice and noise.spice | vn_nv with its terms, noise_err_pct, dr_db, gain with its terms, vos_uv, ripple_mv |
+| model | command model/run_model.py, decks benches/model_stage.spice, model_input.spice, model_edges.spice, model_rrl.spice and noise.spice | vn_nv with its terms, noise_err_pct, dr_db, gain with its terms, vos_uv, ripple_open_mv, the loop's rates and ripple_mv |
 | logic | command benches/logic.sh, testbenches rtl/chop_clock_tb.sv (against rtl/chop_clock_reference.sv) and rtl/chop_clock_reset_tb.sv in Icarus | failures, checked, unknowns |
 | flow | command benches/flow.sh, flow/chop_clock/, parser benches/flow_figures.py | setup_slack_ns, hold_slack_ns, violations |
 
-The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
+The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
-The sinad bench drives a sine load current of 38.7 A peak through the shunt, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
+ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
 
-The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all four outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
+The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
+
+The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all six outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
 
 The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. In the flow bench of the CI run on fcfb7fe the least setup slack is that of the rst_n bound (9.98 ns at the fast corner). The outputs keep 47.7 ns and the recovery of the registers from the synchronized reset 60.2 ns at the slow corner, and the least hold slack, 0.21 ns at the fast corner, is the removal check of that reset. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
 
-The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound.
+The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound. With the phases held the demodulator does not rectify and the ripple-reduction loop's integrator has no DC path either, so both benches also hold vint with a second bench-only fixture: a noiseless 100 MOhm across each integrating capacitor (over 1000 times its impedance at 250 kHz) in series with the integrator's output common mode over vcmi, which they print as op_rrl_level_v. The injector keeps its own noise in the estimate.
 
 Run time of each run at tt in the CI run on fcfb7fe, from the start of the run to its end, with one thread a run and eight runs of the main configuration at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
 

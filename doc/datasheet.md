@@ -2,7 +2,7 @@
 
 meiro-chop is a chopper-stabilized, capacitively coupled instrumentation amplifier on SKY130 for on-die power telemetry. It is placed next to a processor's core rail, senses the millivolt drop across a metal shunt in that rail at 0.6 to 1.2 V through a pair of Kelvin taps, and drives the sampling input of an ADC with a gain of 20. The residual input offset is held within 50 uV without trim.
 
-The input chopper turns the tap voltage into a 250 kHz square wave across the input capacitors Cin, which the first stage of the OTA amplifies. The output chopper between the two stages returns the signal to baseband, where the Miller second stage integrates it, so the OTA's own offset and flicker noise are moved to 250 kHz and removed by averaging over each chopping period. The feedback chopper modulates the output again before the feedback capacitors Cfb, so the charges of Cin and Cfb cancel at the virtual grounds in both phases and the gain is Cin/Cfb = 20. The chopper clock chop_clock divides a 16 MHz clock by 64 and also tells the ADC when to sample.
+The input chopper turns the tap voltage into a 250 kHz square wave across the input capacitors Cin, which the first stage of the OTA amplifies. The output chopper between the two stages returns the signal to baseband, where the Miller second stage integrates it, so the OTA's own offset and flicker noise are moved to 250 kHz. A ripple-reduction loop senses the triangle that the first stage's offset leaves at the output, demodulates it and feeds a correcting current back into the first stage's outputs, so single ADC samples sit close to the period average as well. The feedback chopper modulates the output again before the feedback capacitors Cfb, so the charges of Cin and Cfb cancel at the virtual grounds in both phases and the gain is Cin/Cfb = 20. The chopper clock chop_clock divides a 16 MHz clock by 64 and also tells the ADC when to sample.
 
 ## Block diagram
 
@@ -14,7 +14,10 @@ The input chopper turns the tap voltage into a 250 kHz square wave across the in
                                                                    ▲                         ▲  ▲
                                                 input_bias (pseudo-resistors, reset)      cmfb  bias ◄── ibias 10 uA
  clk 16 MHz ──► chop_clock ──► ph1, ph2, settle ──► choppers, output chopper, reset switches
+                          ├──► rrl_clear, rrl_fast ──► ripple_loop
                           └──► track ──► ADC track and hold
+
+ outp/outn ──► Csense ──► demodulator (ph1, ph2) ──► integrator (Cint) ──► injector ──► first-stage outputs d_p/d_n
 ```
 
 The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side tap, so a load current gives a positive output.
@@ -25,7 +28,10 @@ The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side 
 | cap_array | Cin of 20 and Cfb of 1 cap_mim_m3_1 units of 0.5 pF on each side, common centroid with a dummy ring (drawn) |
 | input_pair | PMOS pair of eight 50 um by 1 um fingers in its own n-well, common centroid with dummies (drawn) |
 | input_bias | NMOS pseudo-resistors from each virtual ground to vcmi, and the reset switches |
-| ota | cascoded PMOS tail, first stage with NMOS loads, output chopper, second stage with Miller compensation |
+| ota | cascoded PMOS tail, first stage with NMOS loads, output chopper with a dead-time clamp of the first stage's outputs, second stage with Miller compensation |
+| ripple_loop | ripple-reduction loop: sense capacitors from the outputs, demodulator in phase with the output chopper, and the two blocks below |
+| rrl_integrator | fully differential integrator with fast and slow integrating capacitors and its clear |
+| rrl_injector | degenerated NMOS pair that sinks the correcting current from the first stage's outputs |
 | cmfb | continuous-time common-mode feedback that holds each output at vdd/2 |
 | bias | mirror from ibias, tail and cascode bias, and vcmi from a replica of the pair |
 | chop_clock | divide-by-64 counter with one clock of dead time, the settle sequence and the ADC track window (SystemVerilog) |
@@ -41,6 +47,8 @@ The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side 
 | ibias | input | 10 uA into the pin | reference current |
 | ph1, ph2 | input | vdd logic | chopping phases from chop_clock |
 | settle | input | vdd logic | reset of the virtual grounds from chop_clock |
+| rrl_clear | input | vdd logic | clear of the ripple-reduction loop's integrator, from chop_clock |
+| rrl_fast | input | vdd logic | fast window of the ripple-reduction loop, from chop_clock |
 
 | chop_clock pin | Direction | Use |
 |---|---|---|
@@ -50,6 +58,10 @@ The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side 
 | ph2 | output | high for counts 33 to 63 while chopping, high in settle |
 | settle | output | high in reset and for the first 64 clocks after rst_n is released |
 | track | output | ADC track window, high for counts 23 to 30 and 55 to 62 while chopping, low in reset and settle |
+| rrl_clear | output | high in reset and until the first settle sequence after rst_n ends |
+| rrl_fast | output | high in reset and for the first 8 chopping periods after settle falls, then low until the next reset |
+
+The ripple-reduction loop's integrator is cleared only while rrl_clear is high, which follows rst_n alone. It integrates fast while rrl_fast is high, so the loop converges within the first 8 chopping periods after reset, and about 170 times slower afterwards, so that a signal step leaves it almost undisturbed. Every assertion of rst_n clears it and opens the fast window again.
 
 While settle is high, both phases are high. The choppers then join their pairs of nodes and the reset switches hold the virtual grounds at vcmi, so every capacitor starts with no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, both are then low for one clock, and ph1 rises on the next clock. The chopper phases reach the amplifier through sky130_fd_sc_hd__buf_2 cells in every testbench, which stand for the output cells of the routed divider.
 

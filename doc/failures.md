@@ -20,9 +20,20 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 
 - A reservoir capacitor on the outputs did not shrink the chopper-edge residual at the track end. At tt with nominal devices and 20 mV at the taps, the mean of the track-end samples sits 3.22 mV above 399.53 mV, the value that the output settles to when the clock is stopped in ph1 (a copy of the step bench, a gain of 19.976). With 2 pF or 5 pF from each output to the other (two MIMs, cross-connected), 2 pF from each output to vss, or the zero resistors halved or doubled, it read 3.24, 2.84, 3.17, 3.30 and 3.09 mV. The capacitor lowers the 123 mV dip at the edge but slows its recovery by the same factor. Probing the same copy showed the cause in the dead clock: vg_p − vg_n sits near 10 mV while both phases are low, because the opening choppers move the floating plates of Cin (by 10 mV) and Cfb (by 37 mV), and the first stage integrates it to −240 mV at its outputs, which the output chopper then dumps onto the second stage. 1 pF more on each first-stage output gave 3.60 mV. No reservoir is placed, and the residual is carried as the sampled gain's error.
 
+- After the ripple-reduction loop removed the offset's ripple, the output still carried 8.2 mVpp over the settled periods after the 20 mV step at tt with nominal devices, away from the chopper edges and the track starts (step bench, `signoff sim` at tt). It came from the dead clock, where the first stage, cut off from the drivers, integrated the glitch that the opening choppers leave on vg (the entry above) and dumped it on the driver gates. A switch that shorts d_p to d_n while both phases are low brings it to 3.1 mVpp there, and the sampled gain moves from 20.115 to 20.082.
+- Two changes to that clamp did not help at ss_cold with nominal devices, where the clamp of w 1 leaves 4.24 mVpp: a clamp of w 4 read 6.90 mVpp, and delaying each phase's arrival at the output chopper by about 20 ns through an RC and gates, so that the drivers reconnect after the input's glitch, read 4.65 mVpp (3.02 against 3.13 at tt). Neither is kept.
 - At ss, 1.62 V, 105 C with the poly high the period-averaged gain read 18.74 and the pair kept -12 mV beyond Vdsat with the step applied, because the pair's drains sat one load Vgs (0.955 V) up and the OTA's open-loop gain had fallen to 62.8 dB. The first-stage loads and the drivers went from w 8 l 16 to w 11.3 l 11.3 (W/L 2 at the same area), which brings the load Vgs to 0.812 V, the gain to 19.95 and the OTA's gain to at least 84.8 dB over 8 samples there. The loads' noise at ss_hot rises from 11.6 to 14.2 nV/rtHz.
 - Loads of w 16 l 8 (W/L 4) gave the pair 187 mV at ss_hot, but their noise rose above the pair's, for 22.3 nV/rtHz in all, so W/L 2 was kept.
 - With the loads at W/L 2 the tail kept 42 mV beyond Vdsat at ss, 105 C with the poly low. A longer tail-gate resistor (l 82 for 68) gave it only 71.7 mV and pulled vcmi at ss_cold from 0.089 to 0.062 V, because the resistor moves the tail, cs and vcmi together. The cascode units went from w 20 to w 40 instead, which lowers their Vsg and gives the tail 85 mV there, while the cascode's own margin moves little.
+
+## ripple_loop
+
+- With the injector as a PMOS pair sourcing into d_p and d_n, its 6 uA of common current also raised the first-stage loads' and the drivers' current, and the supply current at tt rose from 184.1 to 208.7 uA, close to the 30 uA that the loop may add. An NMOS pair that sinks from d_p and d_n takes its current out of the loads instead, and the supply current reads 185 to 187 uA.
+- An integrator pair of w 20 l 5 left 2.9 and 5.1 mVpp of ripple at tt over two samples, about three times the offset between its inputs. Each chopper edge moves the sense plates from one virtual ground to the other, so that offset pumps charge at every edge and the loop settles where the ripple's own sense charge cancels it. A pair of w 40 l 10 made the integrator so slow in the fast window (its gate capacitance against 45 fF of feedback) that the ripple rang and changed sign. The pair is w 28 l 7 at 16 uA, the offset's spread is 0.79 mV (rrl_range bench, 8 samples at tt), and the plates are joined while both phases are low, which halves the pumped charge.
+- With the demodulator's gates driven from 0 to 1.8 V, a sample whose integrator offset was only 0.19 mV still kept 5.4 mVpp, because the channel charge of the four minimum switches, mismatched, matched the sense charge of a few millivolts of ripple. The gates now swing to one moderate-inversion Vgs above vcmi, and the joining switch puts its charge on both plates alike. Over 8 samples the ripple before the step is 0.6 to 1.4 mVpp at tt and at most 2.3 mVpp at ff_hot (step bench, `signoff sim` with 8 samples).
+- The demodulator was tried on the output side, switching the sense capacitors' outer plates between outp and outn with their inner plates fixed on the virtual grounds. The charge at each edge, the sense capacitance times the output at that instant, then cancels the ripple's sense charge over every period, and the loop did nothing (9 to 53 mVpp over 8 samples at tt). It is back on the inner side.
+- Transistor tails of the injector, in weak inversion at 3.5 uA, raised the input noise at 250 kHz at tt with nominal devices from 15.88 to 17.36 nV/rtHz, 5.2 nV/rtHz from each tail. Resistor tails of about 80 kOhm give 16.00 nV/rtHz, and the range still reads 3.4 to 5.2 uA over the four corners.
+- In the start-up bench the loop did not work at all (86 mVpp of ripple to the end with 0.5 uA planted between the first stage's outputs). The supply ramp coupled the outputs' rise through the sense capacitors and left the virtual grounds at 1.65 V, where the pseudo-resistors need milliseconds to return them and the integrator's pair is off. The clear now also ties both virtual grounds to vcmi, and the ripple is within 5 mVpp 16 us after settle falls.
 
 ## bias
 
@@ -38,6 +49,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The model's first-stage bench first returned each gate to vcmi plus the opposite output's offset from vdd/2. That also fed the output common mode back to both gates, a positive loop through the pair, and with signoff's start-up file ngspice found an operating point with the pair nearly off (gm1 12 uS, the OTA's gain 67 dB against 90 dB). The fixture now returns half the output difference alone.
 - The model's input bench first drove Cin and Cfb in quadrature in one .ac run, through the sense lines and the choppers. Through their resistance the Cin current has a real part, which read as 70 fF of extra Cfb (0.592 pF against 0.522 pF). Each capacitor is now taken in its own run, from the virtual-ground current over its own plate's voltage.
 - The logic testbench first printed its figures as `logic.failures = N`, and signoff read no figure from it, because a command bench's figures are printed under their own names and signoff adds the bench's name. The benches print `failures = N`, `checked = N` and `unknowns = N`.
+- The start-up post first took the ripple-reduction loop's convergence from the plain ripple of each half period. With 20 mV held at the taps that includes the chopper-edge transient, alike in both phases, which at ss_cold alone is about 4 mVpp, so the ripple never stayed within 5 mVpp there (sign-off run of the main configuration on the working tree). The post now reads the chopping ripple, the part that changes sign from ph1 to ph2. Its ratios first came from the step of the half-period means from two periods after release, and with 0.5 uA planted the amplitude fell under 1 mV within two or three half periods, so no run printed three. With 1 uA planted the ratios read up to 1.47 and the chopping ripple at ff_hot stayed near 5 mVpp after the fast window, because the integrator's finite gain (about 110) leaves an input offset in proportion to the correction it holds, so the loop converges to a level rather than to zero. The ratios now start in the second period after release, take each half period's mean against both neighbours, which also drops a linear drift of the main loop's settling, and are read against the mean of the last two amplitudes of the fast window, with 0.5 uA planted.
 
 ## layout
 
