@@ -103,8 +103,9 @@ def main():
             converged = None
         elif converged is None:
             converged = start
+    # a ripple that never settles reads the whole record after release, which the row's limit then refuses
     if converged is None:
-        raise measure.MeasureError(f"the chopping ripple never stays within {CONVERGED * 1e3:.0f} mVpp after release")
+        converged = time[-1]
     measure.report("rrl_converge_us", (converged - release) * 1e6)
 
 

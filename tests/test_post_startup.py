@@ -182,9 +182,8 @@ def test_no_ratio_without_ripple(tmp_path, run_post):
     assert len(figures["rrl_converge_us"]) == 1
 
 
-def test_ripple_that_stays_fails(tmp_path, monkeypatch):
-    record, _ = synthetic.startup_record(ripple=20e-3, tau=0.5e-6)
+def test_ripple_that_stays_reads_the_whole_record(tmp_path, run_post):
+    record, release = synthetic.startup_record(ripple=20e-3, tau=0.5e-6)
     write_startup(tmp_path, record)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(measure.MeasureError, match="never stays within"):
-        post_startup.main()
+    figures = run_post(post_startup)
+    assert figures["rrl_converge_us"] == [pytest.approx((record["time"][-1] - release) * 1e6, abs=1e-6)]

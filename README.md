@@ -119,6 +119,31 @@ The ADC reads the amplifier at the falling edges of chop_clock's track output. T
 
 The mean of a period's two samples cancels the triangular ripple, but not the chopper-edge residual, which has the same sign in both phases. In runs on the schematic before the cells were drawn, the residual started in the dead clock. When the input and feedback choppers opened, their charge injection moved the floating plates of Cin and Cfb and left vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, integrated that error, and the output then carried about 19 mV that decayed with the loop's time constant of 0.7 us, so 7% of it was left at the track end. Capacitance on the outputs does not reduce it (Design failures, ota). The residual is budgeted as a gain error of the samples. Against the period-averaged gain, which the kickback spikes also move, the sampled gain differs by −0.1% at tt, −0.2% at ff_hot, +0.8% at ss_cold and +0.6% at ss_hot, and adc_gain holds it within the specification's 2% at every corner.
 
+### Ripple-reduction loop
+
+Any DC difference at the first stage's outputs d_p and d_n, from the mismatch of the pair and its loads, leaves the output chopper as a 250 kHz square current into the Miller stage, and the output carries it as a triangle. Before the loop that triangle read 5.3 to 55.1 mVpp over the 8 samples at tt (CI run on fcfb7fe), and single samples sat up to 25 mV from their period average. The loop follows the AC-coupled ripple-reduction loop of Wu, Makinwa and Huijsing (chopper current-feedback instrumentation amplifier with a 1 mHz 1/f corner, 2009). Sense capacitors of 14 fF from each output feed a demodulator that switches them between the integrator's two virtual grounds in phase with the output chopper, so the triangle's slope becomes a DC current. The integrator (rrl_integrator) holds it on Cint, and the injector (rrl_injector) sinks a correcting current from d_p and d_n, at 7.2 uS and at least ±3.4 uA. Each half period the loop removes the share a = (T/2 / Cmiller) gm4 Csense/Cint of the ripple, which the model gives as 0.44 with the fast capacitors (47 fF) and 0.0026 with the slow ones (8.0 pF) switched in, at tt. chop_clock keeps the loop fast for the first 8 chopping periods after the power-up reset and slow after it, since a signal step moves the output mostly within one half period and leaves a false charge of about Csense times the step on Cint, which returns as a ripple of a times the step.
+
+What the loop leaves is set by the integrator. Its input offset (0.79 mV spread over 8 samples at tt) and the correction voltage over its gain of about 110 keep its two virtual grounds apart, and every chopper edge moves the sense plates from one to the other, so that difference pumps charge into the integrator and the loop settles where the ripple's own sense charge cancels it. The demodulator joins the two sense plates in the dead clock, which halves that charge, and its gates swing only to one moderate-inversion Vgs above vcmi, so that the mismatch of their channel charge stays below the sense charge of the ripple. The injector has resistor tails, since transistor tails in weak inversion put 2qI of noise into the first stage's outputs (Design failures, ripple_loop).
+
+The first stage's outputs are shorted while both phases are low. In the dead clock the opening choppers leave vg about 10 mV off while the output chopper has cut the first stage from the drivers, and the first stage used to integrate that error to some 240 mV and dump it on the driver gates at the next edge. After the loop had removed the offset's ripple, that transient still left 8.2 mVpp in the settled periods after the 20 mV step at tt, and the clamp brings it to about 3 mVpp.
+
+Rows of the loop in the CI run on 8c12edb, 8 samples at each corner where the row has samples:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| rrl_ripple_before, step.ripple_mv over the two periods before the step | at most 5 mVpp | 0.65 to 1.92 | 0.50 to 2.35 | 0.52 to 1.52 | 0.88 to 2.16 | met |
+| rrl_ripple_before_stretch, the same | at most 1 mVpp | | | | | missed at every corner, printed in signoff/pending |
+| rrl_ripple_after, from 20 us after the step, edges and track starts left out | at most 5 mVpp | 2.80 to 3.82 | 3.78 to 5.68 | 3.90 to 5.24 | 3.13 to 4.77 | missed at ss_cold and ss_hot, printed in signoff/pending |
+| rrl_sample_error, each track-end sample against its period's mean, before and after the step | at most 5 mV | 3.33 to 3.91 | 3.89 to 4.88 | 4.34 to 5.20 | 3.19 to 4.07 | missed at ss_hot, printed in signoff/pending |
+| rrl_ratio, successive half-period amplitudes after reset, 0.5 uA planted, nominal devices | 0.05 to 0.9 | 0.49 to 0.69 | 0.56 to 0.73 | 0.60 to 0.80 | 0.38 to 0.67 | met |
+| rrl_converge, chopping ripple within 5 mVpp after settle falls, same runs | at most 40 us | 16.1 | 16.1 | 16.1 | 16.1 | met |
+| rrl_range, the injector's correction at each end of the integrator's swing | at least 2 uA | 4.58 | 3.73 | 3.37 | 5.25 | met |
+| rrl_noise_*, input noise at 250 kHz against the figure before the loop (16.05, 15.41, 19.74 and 19.19 nV/rtHz) | at most 5% more | 16.33 | 15.60 | 20.13 | 19.69 | met |
+
+The step bench also prints chopping_ripple_after_mv, the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of each period after the step. It reads CHOPPING_RANGE, so what rrl_ripple_after and rrl_sample_error miss is the chopper-edge transient, alike in both phases and in proportion to the output: the dip after each edge, which the main loop recovers with its time constant of about 0.8 us, and the ADC's kickback at each track start. Three attempts on that transient are recorded (Design failures, ota). The next step of the plan, a faster main loop, shortens both. The period average, which rrl_sample_error compares each sample with, also holds the feedback chopper's reconnection spikes, in which the output falls most of the way to zero for a few ns, and which pull the average about 3 mV below the samples at 0.4 V of output.
+
+The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integrator draws 16 uA and its gate level 1 uA, while the injector takes its tail current out of the first-stage loads, whose drivers follow them and draw less. The gain of the period averages fell from 20.143 to 19.922 at tt, since the clamp removed the transient that had raised it. In the crossings a reversal of the taps from +40 to −40 mV reads GAIN_REV and leaves REV_RIPPLE of ripple 20 us later, of which the chopping ripple is REV_CHOP; the transient above at twice the output accounts for the rest.
+
 ### Model
 
 The model (model/meiro_chop_model.py) writes offset, gain error and noise as sums of terms whose parameters come from block simulations at the same corner. model/run_model.py runs those simulations as the command bench model, through the netlists that signoff supplies, with the drawn cells extracted. benches/model_stage.spice holds the first stage (input_pair, ota, cmfb and bias) with the phases held and gives the gate-referred `.noise` of the pair, loads and tail, the OTA's open-loop gain and unity-gain frequency, gm1 and the OTA's raw offset. benches/model_input.spice holds the sense lines, both choppers and the cap_array, and gives Cin, Cfb, the line resistance and the noise of the lines and choppers. benches/model_edges.spice is a 5 us transient of the chopper edges into the input pair, which gives the charge that the edges inject and the input's average current. Cp is the wiring of the extracted cap_array and input_pair at the virtual ground plus the pair's gate capacitance. The model also runs benches/noise.spice, the transistor estimate that model_agreement compares it with.
@@ -175,7 +200,9 @@ With nominal devices the OTA's raw offset is zero, so the model's triangular rip
 
 While settle is high both phases are high, so the choppers join their pairs of nodes and the reset switches hold the virtual grounds at vcmi. Every capacitor then holds no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, then both are low for one clock, and ph1 rises on the next clock.
 
-The ADC tracks while track is high and holds at its falling edge, one clock before the phase falls and 1.875 us after the chopper edge, so the kickback of its sampling capacitors has 500 ns to settle and the chopper-edge transient has decayed to a few millivolts. Each chopping period thus gives two samples (500 kS/s) at the same place in ph1 and ph2. Their mean cancels the triangular ripple of the OTA's offset, and a digital filter of the ADC should average them in pairs. The chopper-edge residual has the same sign in both phases and stays in the mean as a gain error of the samples.
+The ADC tracks while track is high and holds at its falling edge, one clock before the phase falls and 1.875 us after the chopper edge, so the kickback of its sampling capacitors has 500 ns to settle and the chopper-edge transient has decayed to a few millivolts. Each chopping period thus gives two samples (500 kS/s) at the same place in ph1 and ph2. The ripple-reduction loop removes most of the triangular ripple of the OTA's offset, so single samples can be used, and the mean of a period's two samples cancels what is left of it. The chopper-edge residual has the same sign in both phases and stays in both as a gain error of the samples.
+
+The ripple-reduction loop needs the first 8 chopping periods after each reset (32 us, while rrl_fast is high) to converge, so the samples of that time should be discarded, as the offset rows already do for the first 40 us after settle falls.
 
 rst_n must be held low until the core rail is stable, and pulsed low again after any change of the rail of more than about 50 mV. The input capacitors couple most of a rail step onto the virtual grounds, which return to vcmi only through the pseudo-resistors (about 0.8 GOhm and 11 pF, some 9 ms), and the input pair has no headroom for that at 1.62 V. One settle sequence of 4 us restores the operating point. The rail_move bench moves the rail from 0.6 to 1.2 V, pulses rst_n and checks the gain.
 
@@ -220,7 +247,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
-ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
+ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp, and a ripple that never settles reads the whole record after release. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
 
 The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
 

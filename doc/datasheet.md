@@ -90,7 +90,7 @@ The figures below hold at the four corners of the specification, which are locke
 
 ## Electrical characteristics
 
-The figures in this section come from transistor-level simulations of the whole amplifier in ngspice, driven through a 1 mOhm metal4 shunt and the sense lines above, loaded by the ADC input above, and clocked by chop_clock in cosimulation. The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, and input_bias, ota, cmfb and bias from their schematics. Rows with samples hold 8 mismatch samples of fixed seeds at each corner. The gain is the change of the period-averaged output over the change of the period-averaged tap voltage, so it leaves out the shunt. The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The figures in this section come from transistor-level simulations of the whole amplifier in ngspice, driven through a 1 mOhm metal4 shunt and the sense lines above, loaded by the ADC input above, and clocked by chop_clock in cosimulation. The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, and input_bias, ota, cmfb and bias from their schematics. Rows with samples hold 8 mismatch samples of fixed seeds at each corner. The gain is the change of the period-averaged output over the change of the period-averaged tap voltage, so it leaves out the shunt. Every input voltage named here is the voltage at the taps: the testbenches set the load current at each corner so that the taps see it (a 20 mV step reads 20.000 mV at the taps at every corner), since the kit's metal4 shunt reads 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot. The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The dynamic range, the model's agreement with the transistor noise estimate and the model's noise floor come from the model, which sums the contributions of the blocks' own simulations at each corner (the README's Model section). Its noise figures are estimates too. The rows of chop_clock come from its Icarus testbench and reset test and from its routed flow, on which no analog corner bears, so they are listed under tt.
 
@@ -245,7 +245,7 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` wri
 
 ### Sampling and averaging
 
-The ADC must track while track is high and hold at its falling edge. track rises twice in every chopping period, once in ph1 and once in ph2, at the same place in each phase, so the ADC takes two samples a period (500 kS/s). Each sample is held one clock before its phase falls and 1.875 us after the chopper edge, which leaves 500 ns for the kickback of the sampling capacitor to settle (within 0.1 mV 450 ns after track rises, in the tt record of the CI run on a0ba2f0). The digital filter must average the two samples of each period before any further filtering. A single sample carries the triangular chopping ripple, and at zero input the worst single sample of each run lies 1.9 to 25.2 mV from its period average over the samples, corners and common modes of the CI run on fcfb7fe. The mean of the two samples cancels that ripple.
+The ADC must track while track is high and hold at its falling edge. track rises twice in every chopping period, once in ph1 and once in ph2, at the same place in each phase, so the ADC takes two samples a period (500 kS/s). Each sample is held one clock before its phase falls and 1.875 us after the chopper edge, which leaves 500 ns for the kickback of the sampling capacitor to settle (within 0.1 mV 450 ns after track rises, in the tt record of the CI run on a0ba2f0). The ripple-reduction loop removes most of the triangular chopping ripple, so single samples can be used: over 8 samples at each corner the output ripple before the step is at most RRL_BEFORE mVpp, and each track-end sample lies at most RRL_SAMPLE mV from the mean of the output over its chopping period, before and after a 20 mV step (Electrical characteristics). The loop converges in the first 8 chopping periods after each reset, so the samples of the first 40 us after settle falls should be discarded. Averaging the two samples of each period cancels what is left of the chopping ripple.
 
 The chopper-edge transient has the same sign in both phases, so it stays in the mean as a small gain error of the samples. The `adc_gain` and `adc_offset` rows in the table above judge the mean of the two samples of each period. With a full-scale sine at ss_cold, the means of the sample pairs give a SINAD of 77.3 dB and the single samples 75.1 dB (`make sinad` on commit e1414f1, a 29.3 kHz sine of about 40.5 mV at the taps, nominal devices), and the largest single sample is 0.80 V. The ADC's input range must therefore hold ±0.9 V differential at the hold instant.
 
@@ -255,7 +255,7 @@ rst_n must be held low until vdd and the core rail are stable, and must be pulse
 
 ### Input current and sense-line routing
 
-The amplifier draws the chopped charge of Cin and of the choppers' junctions from the taps. Averaged over whole periods with nominal devices, it is 108 nA at tt, 126 nA at ss_cold, 176 nA at ss_hot and 103 nA at ff_hot, out of inp and equal and opposite into inn (CI run on fcfb7fe). This current flows through the sense lines, so a difference of their resistance appears as offset. With 200 Ohm on the inp line and 1 kOhm on the inn line the residual offset is 23 to 34 uV (`offset_unequal_lines` above), about 3 to 4 uV for each 100 Ohm of difference. The two sense lines must therefore be routed alike, in the same layer, width and length, from taps placed symmetrically on the shunt. The characteristics assume 200 Ohm and 0.5 pF on each line.
+The amplifier draws the chopped charge of Cin from the taps in proportion to the signal. Its differential input resistance is 1/(2 fchop Cin), about 190 kOhm with Cin of 10.5 pF, and 20 mV at the taps draws IIN_TT nA at tt (IIN_ALL at ss_cold, ss_hot and ff_hot), out of inp and equal and opposite into inn (CI run on 8c12edb). The tap voltage is what the amplifier measures, so this current matters only through the resistance of the sense lines. With 200 Ohm on the inp line and 1 kOhm on the inn line the residual offset is UNEQ_RANGE uV (`offset_unequal_lines` above), against 23 to 34 uV before the first stage's outputs were clamped in the dead clock. The input current alone would move the taps' reading by its own drop across the difference of the lines, a gain error rather than an offset, so the offset has another cause, which is not separated. The two sense lines must therefore be routed alike, in the same layer, width and length, from taps placed symmetrically on the shunt. The characteristics assume 200 Ohm and 0.5 pF on each line.
 
 ### Shunt temperature coefficient
 
