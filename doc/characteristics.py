@@ -14,7 +14,8 @@ END = "<!-- characteristics end -->"
 SOURCE = "spec/values.csv of `signoff run signoff/meiro_chop.toml`"
 
 # rows of the project's own configuration that a chip team needs
-PROJECT_ROWS = ("adc_gain", "adc_offset", "offset_unequal_lines", "rail_move_gain", "headroom", "chopper_ron")
+PROJECT_ROWS = ("adc_gain", "adc_offset", "offset_unequal_lines", "rail_move_gain", "headroom", "chopper_ron",
+                "rrl_ripple_before", "rrl_ripple_after", "rrl_sample_error", "rrl_range")
 
 
 class CharacteristicsError(Exception):

@@ -254,7 +254,10 @@ and U4 concern steps that are not built yet.
        ``step.sample_error_mv`` (at most 5 mV) at the four corners with 8 samples;
        ``step.ripple_after_mv`` and ``step.gain`` after a reversal from +40 to -40 mV at ss_hot
        and at ff, 1.62 V, 105 C, resistors low (signoff/crossings.toml); the logic bench and reset
-       test for rrl_clear and rrl_fast.
+       test for rrl_clear and rrl_fast. In the CI run on 11cf230 the ripple after the step, the
+       single samples and the ripple after the reversal are missed at some corners by the
+       chopper-edge transient, while the chopping ripple after the reversal reads 1.04 mVpp at
+       most; they stand in signoff/pending.
    * - U2
      - With the phases held the demodulator does not rectify, so a held-phase loop gain of the
        ripple-reduction loop neither crosses unity nor shows the real loop, and the flat path

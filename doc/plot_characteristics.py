@@ -92,9 +92,8 @@ def plot_corners(values, run, path):
 def plot_distribution(values, run, path):
     figure, axes = plt.subplots(figsize=(6.4, 3.0), dpi=100)
     stacks = [sampled(values, "offset", corner, len(COMMON_MODES)).ravel() for corner in CORNERS]
-    bins = np.arange(0, 13, 1.0)
-    if max(stack.max() for stack in stacks) >= bins[-1]:
-        raise characteristics.CharacteristicsError(f"an offset lies beyond the last bin at {bins[-1]} uV")
+    top = max(13.0, np.floor(max(stack.max() for stack in stacks)) + 2)
+    bins = np.arange(0, top, 1.0)
     axes.hist(stacks, bins=bins, stacked=True, label=CORNERS)
     axes.axvline(OFFSET_STRETCH, color="0.3", linewidth=0.8, linestyle=":")
     axes.text(OFFSET_STRETCH + 0.1, axes.get_ylim()[1] * 0.9, "stretch, 10 uV", fontsize=7)

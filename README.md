@@ -22,26 +22,24 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-The figures below come from one run of .ci/run on commit fcfb7fe in a clean clone with an empty HOME (the CI run on fcfb7fe). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). The run ended SIGNOFF PASS. The stretch row offset_10uv, which gates nothing, is missed at ss_hot and stays in signoff/pending.
+The figures below come from one run of .ci/run on commit 11cf230 in a clean clone with an empty HOME (the CI run on 11cf230). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb, the ripple-reduction loop's three cells and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). Every locked row is met. The run ended SIGNOFF OPEN, because two rows of the project's own (rrl_ripple_after and rrl_sample_error, under Ripple-reduction loop below) and the two stretch rows are missed, and all four stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 20.143 | 19.905 | 19.952 | 20.198 | met |
-| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 20.139 to 20.154 | 19.901 to 19.917 | 19.945 to 19.964 | 20.194 to 20.208 | met |
-| Residual input offset at 0.6, 0.9 and 1.2 V, 8 samples (offset) | at most 50 uV | 8.26 | 9.31 | 11.32 | 8.30 | met |
-| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 4.34 | 5.78 | 2.20 | 1.13 | met |
-| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | 16.05 | 15.41 | 19.74 | 19.19 | met |
+| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 19.922 | 19.863 | 19.829 | 19.944 | met |
+| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 19.922 to 19.931 | 19.830 to 19.883 | 19.814 to 19.850 | 19.943 to 19.952 | met |
+| Residual input offset at 0.6, 0.9 and 1.2 V, 8 samples (offset) | at most 50 uV | 9.90 | 12.74 | 14.53 | 10.63 | met |
+| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 0.54 | 5.70 | 1.44 | 0.14 | met |
+| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | 16.33 | 15.60 | 20.13 | 19.69 | met |
 | Period-averaged settling to 1%, 8 samples (settling) | at most 20 us | 3.00 | 3.00 | 7.00 | 3.00 | met |
-| Supply current (supply_current) | at most 450 uA | 184.1 | 174.4 | 182.2 | 192.3 | met; the row judges tt, the others are the step bench's idd_ua |
-| Phase margin, differential loop, both phases, 8 samples (phase_margin_diff) | at least 60 deg | 90.08 | 91.05 | 90.35 | 88.98 | met |
-| Phase margin, CMFB loop, both phases, 8 samples (phase_margin_cm) | at least 45 deg | 92.33 | 94.35 | 95.19 | 91.91 | met |
+| Supply current (supply_current) | at most 450 uA | 186.9 | | | | met; the row judges tt |
+| Phase margin, differential loop, both phases, 8 samples (phase_margin_diff) | at least 60 deg | 89.68 | 90.69 | 90.01 | 88.59 | met |
+| Phase margin, CMFB loop, both phases, 8 samples (phase_margin_cm) | at least 45 deg | 92.05 | 92.85 | 94.44 | 91.42 | met |
 | Start-up from the supply ramp (startup) | at most 100 us | 13.26 | 13.26 | 13.26 | 13.26 | met |
-| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.71 | | | | met |
-| Residual offset, stretch (offset_10uv) | at most 10 uV | 8.26 | 9.31 | 11.32 | 8.30 | missed at ss_hot (4 of 96 values above 10 uV), printed in signoff/pending |
+| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.09 | | | | met |
+| Residual offset, stretch (offset_10uv) | at most 10 uV | 9.90 | 12.74 | 14.53 | 10.63 | missed at ss_cold, ss_hot and ff_hot (9 of 96 values above 10 uV), printed in signoff/pending |
 | Dynamic range, ±40 mV sine over the noise in 40 kHz, model (dynamic_range) | at least 66 dB | 79.23 | 79.58 | 77.39 | 77.65 | met |
-| Model's noise floor against the transistor estimate (model_agreement) | at most 15% | 0.41 | 0.35 | 0.31 | 0.47 | met; the row judges tt, the others are printed by the model bench |
-
-The settling and start-up figures are counted in whole chopping periods of 4 us from the release of settle, so 3.0 us is the first period after the step and 13.26 us the end of the first period after the release. 13.26 us is the least that the start-up post can report, so the figure cannot rank the corners, and the bias start-up is not measured at a finer resolution.
+| Model's noise floor against the transistor estimate (model_agreement) | at most 15% | 1.12 | | | | met; the row judges tt |
 
 The divider's rows run once, with no analog corner:
 
@@ -50,37 +48,38 @@ The divider's rows run once, with no analog corner:
 | Mismatches against the reference model (logic_failures) | 0 | 0 | met |
 | Clock cycles compared (logic_checked) | at least 256 | 4096 | met |
 | Outputs X or Z at a clock edge after reset (logic_reset_unknowns) | 0 | 0 | met |
-| Worst setup slack of the routed divider, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 9.982 ns | met |
-| Worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.208 ns | met |
+| Worst setup slack of the routed divider, slow and fast Liberty, 5% derate (flow_setup_slack) | at least 0 ns | 9.989 ns | met |
+| Worst hold slack, same (flow_hold_slack) | at least 0 ns | 0.178 ns | met |
 | Routing DRC and antenna violations (flow_violations) | 0 | 0 | met |
 
-Rows of the project's own configuration, in the same run:
+Rows of the project's own configuration, in the same run (the ripple-reduction loop's rows are under its own heading below):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | chopper_ron, one extracted chopper gate at 0.6, 0.9 and 1.2 V | at most 1000 Ohm | 298 | 753 | 525 | 182 | met |
 | vg_equilibrium, vg_p − vg_n with junction leakage, 8 samples | at most 1 mV | 0.069 | 0.025 | 0.276 | 0.303 | met |
 | vg_path_min, vg to vcmi path resistance, 8 samples | 0.3 to 3 GOhm | 0.73 to 0.80 | 0.66 to 0.73 | 1.08 to 1.15 | 0.87 to 0.93 | met |
-| noise and loop fixtures, \|outp − outn\| and \|vg − vcmi\| at the operating point, 8 samples | at most 0.2 V and 50 mV | 0.034 V, 1.8 mV | 0.034 V, 1.4 mV | 0.028 V, 6.3 mV | 0.037 V, 5.9 mV | met |
-| ota_gain, the OTA's open-loop DC gain, both phases, 8 samples | at least 80 dB | 91.38 | 89.99 | 85.00 | 91.17 | met |
-| release_vg, vg_p − vg_n left after release | at most 1 mV | 0.0034 | 0.00004 | 0.013 | 0.0070 | met |
-| release_out, outp − outn 10 ns before settle falls | at most 5 mV | 5e-8 | 1.2e-6 | 9e-8 | 1.4e-9 | met |
-| headroom, Vds beyond Vdsat of the tail, its cascode, each side of the pair and the loads, before the step and in its settled periods away from the chopper edges, 8 samples | at least 50 mV | 110.9 (cascode) | 98.4 (cascode) | 116.8 (cascode) | 93.5 (tail) | met |
-| offset_unequal_lines, 200 Ohm on the inp line and 1 kOhm on the inn line, 0.9 V, nominal devices | at most 50 uV | 28.96 | 22.68 | 23.01 | 34.42 | met |
-| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 20.082 | 19.965 | 19.957 | 20.156 | met |
-| adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.119 to 20.133 | 20.060 to 20.074 | 20.076 to 20.093 | 20.148 to 20.162 | met |
-| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 4.81 | 5.41 | 8.86 | 6.05 | met |
-| model_noise, the model's noise floor at 250 kHz, estimate | at most 30 nV/rtHz | 15.82 | 15.20 | 19.50 | 18.93 | met |
+| noise and loop fixtures, \|outp − outn\| and \|vg − vcmi\| at the operating point, 8 samples | at most 0.2 V and 50 mV | 0.037 V, 0.7 mV | 0.038 V, 1.0 mV | 0.029 V, 4.2 mV | 0.039 V, 4.1 mV | met |
+| ota_gain, the OTA's open-loop DC gain, both phases, 8 samples | at least 80 dB | 91.36 | 90.21 | 86.37 | 91.18 | met |
+| release_vg, vg_p − vg_n left after release | at most 1 mV | 0.0027 | 0.0015 | 0.0024 | 0.050 | met |
+| release_out, outp − outn 10 ns before settle falls | at most 5 mV | 2e-7 | 6e-7 | 3e-7 | 6e-8 | met |
+| headroom, Vds beyond Vdsat of the tail, its cascode, each side of the pair and the loads, before the step and in its settled periods away from the chopper edges, 8 samples | at least 50 mV | 99.5 (cascode) | 88.2 (cascode) | 100.2 (cascode) | 92.2 (tail) | met |
+| offset_unequal_lines, 200 Ohm on the inp line and 1 kOhm on the inn line, 0.9 V, nominal devices | at most 50 uV | 1.16 | 14.95 | 4.12 | 2.25 | met |
+| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.896 | 19.933 | 19.855 | 19.922 | met |
+| adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.080 to 20.088 | 20.053 to 20.069 | 20.052 to 20.066 | 20.101 to 20.110 | met |
+| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 7.60 | 8.83 | 11.62 | 8.55 | met |
+| model_noise, the model's noise floor at 250 kHz, estimate | at most 30 nV/rtHz | 15.81 | 15.20 | 19.50 | 18.93 | met |
+| tap_step, the step's tap voltage against its set value, 8 samples | at most 2% | 6e-6 | 6e-6 | 9e-6 | 5e-6 | met |
 
-The least margin of each part of the stack over the 8 samples, in mV: tail 113.8, 127.5, 132.7 and 93.5 at tt, ss_cold, ss_hot and ff_hot; cascode 110.9, 98.4, 116.8 and 117.5; the pair's worse side 405.4, 237.4, 127.3 and 562.0; the loads 537.0, 583.5, 471.8 and 452.3. Among the locked corners the tail has its least margin at ff_hot, the cascode at ss_cold and the pair at ss_hot. Among the crossings below the tail has 84.8 mV at ss with the resistors low (0 C and 105 C), and the pair 80.5 mV with the 40 mV step at ss_hot.
+The least margin of each part of the stack over the 8 samples, in mV: tail 111.7, 125.1, 130.6 and 92.2 at tt, ss_cold, ss_hot and ff_hot; cascode 99.5, 88.2, 100.2 and 114.2; the pair's worse side 434.4, 263.5, 180.9 and 594.6; the loads 530.0, 578.6, 476.7 and 446.2. The injector takes its current out of the first-stage loads, so the pair's drains sit lower than before the ripple-reduction loop and the pair has more margin, while the cascode has 10 to 17 mV less at tt, ss_cold and ss_hot. Among the locked corners the tail has its least margin at ff_hot and the cascode at ss_cold. Among the crossings below the tail has 84.7 mV at ss with the resistors low and 0 C, and the pair 154.3 mV with the 40 mV step at ss_hot (80.5 mV before the ripple-reduction loop).
 
-The step bench also prints the average current of each sense line, which is the current that the amplifier draws from the Kelvin taps: 108 nA at tt, 126 nA at ss_cold, 176 nA at ss_hot and 103 nA at ff_hot with nominal devices, out of inp and equal and opposite in inn. It is the chopped charge of Cin and the choppers' junctions, and it flows through the sense lines, so a difference of the two lines' resistance appears as offset: 200 Ohm on one line and 1 kOhm on the other adds 23 to 34 uV (offset_unequal_lines above). Route the two sense lines alike; each 100 Ohm of difference costs 3 to 4 uV.
+The step bench also prints the average current of each sense line, which is the current that the amplifier draws from the Kelvin taps: 108 nA at tt, 121 nA at ss_cold, 121 nA at ss_hot and 96 nA at ff_hot with 20 mV at the taps and nominal devices, out of inp and equal and opposite in inn. It is the chopped charge of Cin, a differential input resistance of 1/(2 fchop Cin), about 190 kOhm. With 200 Ohm on one line and 1 kOhm on the other the offset reads 1.2 to 15 uV (offset_unequal_lines above), against 23 to 34 uV in the CI run on fcfb7fe, before the first stage's outputs were clamped in the dead clock. That current's drop across the difference of the lines would change the gain of the taps' reading rather than its offset, so the offset has another cause, which has not been separated. Route the two sense lines alike.
 
 With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck, on commit 31ad587, before the cells were drawn): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
 
 ![Step response at tt](doc/step_tt.png)
 
-The plot (doc/plot_step.py, from the tt record of the CI run on a0ba2f0) shows the output and its period averages around the step. The downward spikes every 2 us are the ADC's kickback as track rises, since its sampling capacitors return to vdd/2 between tracks, and the small upward spikes are the chopper edges. In that record the output is within 1.3 mV of its track-end value 100 ns after track rises and within 0.1 mV after 450 ns, well before track falls 500 ns after it rose.
+The plot (doc/plot_step.py, from the tt record of the CI run on 11cf230) shows the output and its period averages around the step. After the step the deep downward spikes at the chopper edges are the feedback chopper reconnecting Cfb: the output falls from about 0.4 V most of the way to zero for a few ns (to 5.1 mV at the lowest in the settled periods). The smaller spikes, to about 0.27 V some 0.6 us before each edge, are the ADC's kickback as track rises, since its sampling capacitors return to vdd/2 between tracks. In that record the output is within 0.9 mV of its track-end value 100 ns after track rises and within 0.11 mV after 450 ns, before track falls 500 ns after it rose.
 
 The input noise is an estimate of the chopped floor from `.noise` at 250 kHz with the choppers held in one phase. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit cannot be simulated directly.
 
@@ -88,36 +87,39 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ### Crossings
 
-signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh. In the CI run on fcfb7fe it ended SIGNOFF PASS:
+signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh, and a reversal of the taps from +40 to −40 mV at ss_hot and ff_lv_hot_rlow. In the CI run on 11cf230 it ended SIGNOFF OPEN, with the reversal's ripple missed and printed in signoff/pending:
 
 | Row | Limit | Worst over the seven crossings |
 |---|---|---|
-| gain, 20 mV step | 19.6 to 20.4 V/V | 19.97 (ss_cold_rlow) to 20.20 (ff_hv_cold_rlow) |
-| gain_full_scale, 40 mV step | 19.6 to 20.4 V/V | 19.71 (ss_hot), 19.74 (ff_lv_hot_rhigh) |
-| headroom, 20 mV step | at least 50 mV | 84.8 (ss_hot_rlow and ss_cold_rlow) |
-| headroom_full_scale, 40 mV step | at least 50 mV | 80.5 (ss_hot) |
-| noise | at most 30 nV/rtHz | 19.72 (ss_hot_rlow) |
-| phase margins, differential and CMFB | at least 60 and 45 deg | 88.99 and 89.25 |
-| ota_gain | at least 80 dB | 86.11 (ff_lv_hot_rhigh) |
+| gain, 20 mV step | 19.6 to 20.4 V/V | 19.85 (ff_lv_hot_rhigh) to 19.97 (ff_hv_cold_rlow) |
+| gain_full_scale, 40 mV step | 19.6 to 20.4 V/V | 19.81 (ss_hot), 19.84 (ff_lv_hot_rhigh) |
+| headroom, 20 mV step | at least 50 mV | 84.7 (ss_cold_rlow) |
+| headroom_full_scale, 40 mV step | at least 50 mV | 104.4 (ss_hot) |
+| noise | at most 30 nV/rtHz | 20.10 (ss_hot_rlow) |
+| phase margins, differential and CMFB | at least 60 and 45 deg | 88.62 and 87.14 |
+| ota_gain | at least 80 dB | 87.09 (ff_lv_hot_rhigh) |
 | startup | at most 100 us | 13.26 |
 | vg_path_min | 0.3 to 3 GOhm | 0.61 to 1.12 |
+| reversal_gain, +40 to −40 mV | 19.6 to 20.4 V/V | 19.81 (ss_hot), 19.89 (ff_lv_hot_rlow) |
+| reversal_ripple, from 20 us after the reversal | at most 5 mVpp | 10.1 (ss_hot), 7.26 (ff_lv_hot_rlow), missed |
 
-The full-scale gain is among the rows nearest their limits, 0.11 V/V above 19.6 at ss_hot with nominal devices.
+The full-scale gain at ss_hot reads 19.81, against 19.71 in the CI run on fcfb7fe, and the pair keeps 154.3 mV of margin there against 80.5 mV, since the injector takes its current out of the first-stage loads and their drains sit lower.
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on fcfb7fe, except the SINAD, which is from `make sinad` on commit e1414f1 (the same circuits, benches and drawn cells).
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 11cf230, except the SINAD, which is from `make sinad` on the same commit.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Period-averaged gain, nominal devices | 20.143 | 19.905 | 19.952 | 20.198 |
-| Gain of the track-end samples (adc_gain), nominal devices | 20.123 | 20.063 | 20.081 | 20.152 |
-| Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 2.0 to 25.1 mV | 1.9 to 24.0 mV | 2.3 to 21.6 mV | 2.7 to 25.2 mV |
-| SINAD of the means of each period's two samples, 29.3 kHz sine of 38.7 A peak in the shunt, about 40.5 mV at the taps, nominal devices | | 77.3 dB | | |
-| SINAD of the single samples, same run | | 75.1 dB | | |
-| Largest single sample in that run | | 0.80 V | | |
+| Period-averaged gain, nominal devices | 19.922 | 19.863 | 19.829 | 19.944 |
+| Gain of the track-end samples (adc_gain), nominal devices | 20.081 | 20.059 | 20.054 | 20.102 |
+| Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 0.1 to 0.8 mV | 0.2 to 1.0 mV | 0.0 to 0.7 mV | 0.0 to 0.9 mV |
+| Single sample from its period average around the 20 mV step (step.sample_error_mv), 8 samples | 3.33 to 3.91 mV | 3.89 to 4.88 mV | 4.34 to 5.20 mV | 3.19 to 4.07 mV |
+| SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | SINAD_MEAN | | |
+| SINAD of the single samples, same run | | SINAD_SINGLE | | |
+| Largest single sample in that run | | SINAD_PEAK | | |
 
-The mean of a period's two samples cancels the triangular ripple, but not the chopper-edge residual, which has the same sign in both phases. In runs on the schematic before the cells were drawn, the residual started in the dead clock. When the input and feedback choppers opened, their charge injection moved the floating plates of Cin and Cfb and left vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, integrated that error, and the output then carried about 19 mV that decayed with the loop's time constant of 0.7 us, so 7% of it was left at the track end. Capacitance on the outputs does not reduce it (Design failures, ota). The residual is budgeted as a gain error of the samples. Against the period-averaged gain, which the kickback spikes also move, the sampled gain differs by −0.1% at tt, −0.2% at ff_hot, +0.8% at ss_cold and +0.6% at ss_hot, and adc_gain holds it within the specification's 2% at every corner.
+Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ### Ripple-reduction loop
 
@@ -127,7 +129,7 @@ What the loop leaves is set by the integrator. Its input offset (0.79 mV spread 
 
 The first stage's outputs are shorted while both phases are low. In the dead clock the opening choppers leave vg about 10 mV off while the output chopper has cut the first stage from the drivers, and the first stage used to integrate that error to some 240 mV and dump it on the driver gates at the next edge. After the loop had removed the offset's ripple, that transient still left 8.2 mVpp in the settled periods after the 20 mV step at tt, and the clamp brings it to about 3 mVpp.
 
-Rows of the loop in the CI run on 8c12edb, 8 samples at each corner where the row has samples:
+Rows of the loop in the CI run on 11cf230, 8 samples at each corner where the row has samples:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -140,39 +142,41 @@ Rows of the loop in the CI run on 8c12edb, 8 samples at each corner where the ro
 | rrl_range, the injector's correction at each end of the integrator's swing | at least 2 uA | 4.58 | 3.73 | 3.37 | 5.25 | met |
 | rrl_noise_*, input noise at 250 kHz against the figure before the loop (16.05, 15.41, 19.74 and 19.19 nV/rtHz) | at most 5% more | 16.33 | 15.60 | 20.13 | 19.69 | met |
 
-The step bench also prints chopping_ripple_after_mv, the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of each period after the step. It reads CHOPPING_RANGE, so what rrl_ripple_after and rrl_sample_error miss is the chopper-edge transient, alike in both phases and in proportion to the output: the dip after each edge, which the main loop recovers with its time constant of about 0.8 us, and the ADC's kickback at each track start. Three attempts on that transient are recorded (Design failures, ota). The next step of the plan, a faster main loop, shortens both. The period average, which rrl_sample_error compares each sample with, also holds the feedback chopper's reconnection spikes, in which the output falls most of the way to zero for a few ns, and which pull the average about 3 mV below the samples at 0.4 V of output.
+The step bench also prints chopping_ripple_after_mv, the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of each period after the step. It reads 0.07 to 1.88 mVpp over the 8 samples at the four corners, so what rrl_ripple_after and rrl_sample_error miss is the chopper-edge transient, alike in both phases and in proportion to the output: the dip after each edge, which the main loop recovers with its time constant of about 0.8 us, and the ADC's kickback at each track start. Three attempts on that transient are recorded (Design failures, ota). The next step of the plan, a faster main loop, shortens both. The period average, which rrl_sample_error compares each sample with, also holds the feedback chopper's reconnection spikes, in which the output falls most of the way to zero for a few ns, and which pull the average about 3 mV below the samples at 0.4 V of output.
 
-The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integrator draws 16 uA and its gate level 1 uA, while the injector takes its tail current out of the first-stage loads, whose drivers follow them and draw less. The gain of the period averages fell from 20.143 to 19.922 at tt, since the clamp removed the transient that had raised it. In the crossings a reversal of the taps from +40 to −40 mV reads GAIN_REV and leaves REV_RIPPLE of ripple 20 us later, of which the chopping ripple is REV_CHOP; the transient above at twice the output accounts for the rest.
+The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integrator draws 16 uA and its gate level 1 uA, while the injector takes its tail current out of the first-stage loads, whose drivers follow them and draw less. The gain of the period averages fell from 20.143 to 19.922 at tt, since the clamp removed the transient that had raised it (20.133 without the clamp and 19.923 with it, in `signoff sim` of the step bench at tt with nominal devices). In the crossings a reversal of the taps from +40 to −40 mV reads a gain of 19.81 at ss_hot and 19.89 at ff, 1.62 V, 105 C, resistors low, and leaves 10.1 and 7.26 mVpp of ripple from 20 us later, of which the chopping ripple is 1.04 and 0.78 mVpp; the transient above at twice the output accounts for the rest.
 
 ### Model
 
 The model (model/meiro_chop_model.py) writes offset, gain error and noise as sums of terms whose parameters come from block simulations at the same corner. model/run_model.py runs those simulations as the command bench model, through the netlists that signoff supplies, with the drawn cells extracted. benches/model_stage.spice holds the first stage (input_pair, ota, cmfb and bias) with the phases held and gives the gate-referred `.noise` of the pair, loads and tail, the OTA's open-loop gain and unity-gain frequency, gm1 and the OTA's raw offset. benches/model_input.spice holds the sense lines, both choppers and the cap_array, and gives Cin, Cfb, the line resistance and the noise of the lines and choppers. benches/model_edges.spice is a 5 us transient of the chopper edges into the input pair, which gives the charge that the edges inject and the input's average current. Cp is the wiring of the extracted cap_array and input_pair at the virtual ground plus the pair's gate capacitance. The model also runs benches/noise.spice, the transistor estimate that model_agreement compares it with.
 
-| Figure, model bench in the CI run on fcfb7fe (model, drawn cells extracted) | tt | ss_cold | ss_hot | ff_hot |
+| Figure, model bench in the CI run on 11cf230 (model, drawn cells extracted) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Cin/Cfb of the extracted cap_array | 20.037 | 20.033 | 20.033 | 20.041 |
 | Cp, fF | 891 | 913 | 851 | 846 |
 | Attenuation (Cin + Cfb + Cp)/Cin | 1.135 | 1.128 | 1.122 | 1.141 |
 | Input-referred noise at 250 kHz of the pair, loads, choppers and sense lines, nV/rtHz | 10.0, 11.6, 2.25, 2.57 | 9.28, 10.9, 4.06, 2.56 | 12.0, 14.1, 4.17, 3.52 | 12.1, 14.0, 1.99, 2.94 |
 | Noise floor at 250 kHz, model (vn_nv), nV/rtHz | 15.82 | 15.20 | 19.50 | 18.93 |
-| Transistor estimate, `.noise` of the whole amplifier, nV/rtHz | 15.88 | 15.25 | 19.56 | 19.02 |
+| Transistor estimate, `.noise` of the whole amplifier, nV/rtHz | 15.99 | 15.30 | 19.77 | 19.32 |
 | Flicker corner of the held first stage, kHz | 34.6 | 34.8 | 24.1 | 26.4 |
 | Noise in 40 kHz after period averaging, uV rms | 3.09 | 2.97 | 3.82 | 3.71 |
 | Dynamic range, dB | 79.23 | 79.58 | 77.39 | 77.65 |
 | OTA open-loop gain, dB | 90.25 | 89.04 | 84.24 | 89.78 |
 | Choppers' edge charge, input's current through the lines, finite loop gain, % of gain | +0.45, −0.22, −0.07 | +0.29, −0.26, −0.08 | +0.24, −0.36, −0.14 | +0.45, −0.20, −0.07 |
 | Gain, model | 20.070 | 20.023 | 19.982 | 20.078 |
-| Gain, step bench, nominal devices (function) | 20.143 | 19.905 | 19.952 | 20.198 |
-| Input's average current, model and step bench, nA | 108, 108 | 121, 126 | 121, 176 | 95, 103 |
+| Gain, step bench, nominal devices (function) | 19.922 | 19.863 | 19.829 | 19.944 |
+| Input's average current, model and step bench, nA | 108, 108 | 121, 121 | 121, 121 | 95, 96 |
 | Offset of the chopper edges, nominal devices, uV | −1.54 | −1.45 | −1.43 | −1.69 |
+| Ripple-reduction loop's share of the ripple removed a half period, fast and slow | 0.44, 0.0026 | 0.38, 0.0023 | 0.35, 0.0021 | 0.50, 0.0028 |
+| Injector's gm4, uS, and the integrator's DC gain | 7.25, 108 | 6.73, 110 | 6.18, 103 | 7.60, 100 |
 
 Both noise figures are estimates, since ngspice has no periodic noise analysis. The model's floor is the sum of the blocks' densities at 250 kHz, where the held amplifier sees the white and flicker sources that chopping moves to baseband. For the dynamic range it adds the first stage's flicker noise folded down from the odd harmonics of 250 kHz and weights the band by the sinc response of the period average. The first stage's flicker corner is 24 to 35 kHz, above the 10 kHz that the plan aimed at, and its folded part adds 5.3 to 5.8 nV/rtHz at 250 kHz. The floor still holds 30 nV/rtHz at every corner.
 
-The settled gain at tt of about 20.09, read just before a chopper edge, is the capacitor ratio of 20.037 (+0.18%) raised by the charge that the choppers inject at each edge in proportion to the signal (+0.45%), and lowered by the input's average current through the 200 Ohm sense lines (−0.22%) and by the finite loop gain (−0.07%), which gives 20.070. The edge charge is thus the largest term. The period-averaged gain of 20.143 also holds the transient that each edge leaves at the output, which the model leaves out because its feedback chopper is driven from ideal sources, so the model reads 0.36% below the step bench at tt. No run separates that term. Over the four corners the model lies −0.6% (ff_hot) to +0.6% (ss_cold) from the step bench.
+The settled gain at tt of about 20.09, read just before a chopper edge, is the capacitor ratio of 20.037 (+0.18%) raised by the charge that the choppers inject at each edge in proportion to the signal (+0.45%), and lowered by the input's average current through the 200 Ohm sense lines (−0.22%) and by the finite loop gain (−0.07%), which gives 20.070. The edge charge is thus the largest term. The period-averaged gain of 19.922 also holds the feedback chopper's reconnection spikes and the transient that each edge leaves at the output, which the model leaves out because its feedback chopper is driven from ideal sources, so the model reads 0.74% above the step bench at tt. Over the four corners the model lies +0.67% (ff_hot) to +0.81% (ss_cold) above the step bench. The model's noise leaves out the ripple-reduction loop, whose injector adds about 1.7% to the transistor estimate at tt.
 
-With nominal devices the OTA's raw offset is zero, so the model's triangular ripple, gm1 times the raw offset times the half period over the Miller capacitance, is zero too. The step bench's 0.71 mV at tt with nominal devices does not come from that ripple. It includes the small spikes at the chopper edges that the step plot below shows. Over 30 mismatch samples at tt (`make model-records` on b09711c, drawn cells extracted) the model gives a raw offset of −1.37 to +1.47 mV and a ripple of 0.24 to 96.7 mV, against 5.3 to 55.1 mV over the step bench's 8 samples at tt in the CI run on fcfb7fe. The same run gives a residual offset of −9.99 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 8.26 uV in the offset bench's 8 samples at tt in the CI run on fcfb7fe (drawn cells extracted). Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
+The model's ripple is the triangle of the OTA's raw offset, gm1 times the raw offset times the half period over the Miller capacitance (ripple_open_mv), taken through the ripple-reduction loop: it shrinks by (1 − a) in each of the 16 half periods of the fast window, and then rests on the floor that the integrator's offset and finite gain leave between its virtual grounds, about one such offset of output ripple (ripple_mv). With nominal devices both offsets are zero, so the model reads 1.6e-10 mV at tt against 0.09 mV of the step bench's ripple_mv in the same run, which comes from the small spikes at the chopper edges. Over 30 mismatch samples at tt (`make model-records` on 11cf230) the model gives 0.02 to 2.19 mVpp, against 0.65 to 1.92 mVpp over the step bench's 8 samples at tt in the CI run on 11cf230, and 0.21 to 96.9 mVpp without the loop, against 5.3 to 55.1 mVpp in the CI run on fcfb7fe before it. The same model run gives a residual offset of −9.98 to +5.70 uV (standard deviation 3.4 uV) from the chopper edges, against 0.83 to 9.90 uV in the offset bench's 8 samples at tt in the CI run on 11cf230. Each block deck draws its own mismatch, so a model sample is not the circuit of the step or offset bench sample with the same number, and only the spreads compare.
 
-`make model-records` also writes the records that are too long for CI: the input-referred noise spectrum from 1 Hz to 1 MHz and the transfer function to 250 kHz at tt, and the offsets of the 30 samples, under build/model/. doc/plot_model.py draws them.
+`make model-records` also writes the records that are too long for CI: the input-referred noise spectrum from 1 Hz to 1 MHz and the transfer function to 250 kHz at tt, and the offsets and ripples of the 30 samples, under build/model/. doc/plot_model.py draws them.
 
 ![Input-referred noise, model](doc/model_noise.png)
 
@@ -253,39 +257,43 @@ The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chop
 
 The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all six outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
 
-The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. In the flow bench of the CI run on fcfb7fe the least setup slack is that of the rst_n bound (9.98 ns at the fast corner). The outputs keep 47.7 ns and the recovery of the registers from the synchronized reset 60.2 ns at the slow corner, and the least hold slack, 0.21 ns at the fast corner, is the removal check of that reset. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
+The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. In the flow bench of the CI run on 11cf230 the least setup slack is that of the rst_n bound (9.989 ns at the fast corner) and the least hold slack 0.178 ns at the fast corner. In a `signoff sim` of the flow bench on the same RTL (the working tree of 6377b49) the outputs keep 47.4 ns (rrl_fast) and the recovery of the registers from the synchronized reset 59.6 ns at the slow corner, and the least hold path runs from rrl_fast to the first bit of its period counter: it is met, though under the 0.2 ns margin to which the flow repairs. The routed divider has 113 cells and 1,116 um2 of cell area, against 76 cells and 719 um2 before the ripple-reduction loop's outputs were added. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound. With the phases held the demodulator does not rectify and the ripple-reduction loop's integrator has no DC path either, so both benches also hold vint with a second bench-only fixture: a noiseless 100 MOhm across each integrating capacitor (over 1000 times its impedance at 250 kHz) in series with the integrator's output common mode over vcmi, which they print as op_rrl_level_v. The injector keeps its own noise in the estimate.
 
-Run time of each run at tt in the CI run on fcfb7fe, from the start of the run to its end, with one thread a run and eight runs of the main configuration at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
+Run time of each run at tt in the CI run on 11cf230, from the start of the run to its end, with one thread a run and seven runs of the main configuration at a time on the 8-core machine beside one of the crossings, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
 
 | Bench | Run time (s) |
 |---|---|
-| step (86 us) | 67 |
-| offset (three transients of 70 us in one run) | 153 |
-| startup (160 us) | 121 |
-| rail_move (116 us) | 98 |
-| unequal_lines | 73 |
-| model (five block simulations and the whole amplifier's .noise) | 24 |
-| flow (the stock flow, extraction and timing at two corners, two threads) | 79 |
+| step (86 us) | 108 |
+| offset (three transients of 70 us in one run) | 211 |
+| startup (160 us) | 159 |
+| rail_move (116 us) | 141 |
+| unequal_lines | 92 |
+| model (six block simulations and the whole amplifier's .noise) | 23 |
+| flow (the stock flow, extraction and timing at two corners, two threads) | 62 |
 | logic | 0.1 |
 | noise | 1.1 |
-| loop | 1.9 |
-| vg_dc | 0.2 |
-| chopper_ron | 0.5 |
+| loop | 2.5 |
+| vg_dc | 0.4 |
+| rrl_range | 0.4 |
+| chopper_ron | 0.3 |
 
-In that run the runs of signoff/meiro_chop.toml took 8,936 s in all (offset 4,916 s, step 2,584 s, startup 487 s, rail_move 394 s, unequal_lines 285 s, model 95 s, flow 79 s, the rest 96 s). The whole of .ci/run, from the build to the tests, took 22 min 26 s of wall time, within the specification's aim of 30 minutes. signoff/meiro_chop.toml took 1,260 s, of which its four planted faults took 82 s. The crossings, the three cells' configurations and the tests ran beside it at the lowest priority and ended 65 s after it, so their own run times in that run mostly measure the wait for a free core. The CI run on b09711c gave the same figures in every configuration and took 22 min 10 s.
+A step run takes 108 s against 67 s in the CI run on fcfb7fe, 1.61 times as long, with the ripple-reduction loop, the first stage's clamp and the shunt's replica added to the circuit; the slowdown was not split among them. In that run the runs of signoff/meiro_chop.toml took 13,266 s in all (offset 6,984 s, step 3,837 s, startup 1,251 s, rail_move 559 s, unequal_lines 369 s, model 91 s, flow 62 s, the rest 114 s), against 8,936 s in the CI run on fcfb7fe; its five planted faults took 630 s more.
+
+.ci/run shares the cores by `signoff run -j` alone and never by priority, so no run can starve whatever the load: the main configuration runs at `-j` of the core count less one, and one core runs the crossings, then the tests and the three cells' configurations in turn. In the CI run on 11cf230, in a clean clone with an empty HOME on the 8-core machine, .ci/run took 44 min 17 s of wall time from the apt check to the end and 16,559 s of CPU time (16,423 s user and 136 s sys, counted by bash over every child), against 22 min 26 s in the CI run on fcfb7fe. signoff/meiro_chop.toml took 2,632 s at `-j 7`, and the crossings 2,291 s at `-j 1`, after which the tests took 83 s and the cells' configurations 20, 7 and 20 s. The specification's aim of 30 minutes is missed by the slower runs and the new rows; nothing that a row reads was cut.
 
 ### Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, which must then fail the named row or check.
 
-| Fault | Slip | Kind | Caught by, in the CI run on fcfb7fe |
+| Fault | Slip | Kind | Caught by, in the CI run on 11cf230 |
 |---|---|---|---|
-| tests/faults/feedback_phases_swapped.patch | the feedback chopper's phases swapped | circuit | function_tt, 0.055 V/V |
+| tests/faults/feedback_phases_swapped.patch | the feedback chopper's phases swapped | circuit | function_tt, 0.053 V/V |
+| tests/faults/demodulator_phases_swapped.patch | the ripple-reduction loop's phases swapped at its instance, so the demodulator runs in antiphase | circuit | rrl_converge, 140.9 us at the four corners with 0.5 uA planted (the whole record after release) |
 | tests/faults/first_stage_loads_short.patch | the first-stage loads written with l 1.13 in place of 11.3 | circuit, a figure of the model | model_noise, 33.05 to 38.65 nV/rtHz at the four corners |
 | tests/faults/cap_array_n_straps_shifted.patch | the top row of Cin_n units left unconnected | layout | LVS in signoff/cap_array.toml |
-| tests/faults/ph2_dead_time_removed.patch | ph2 rising on the clock on which ph1 falls | logic | logic_failures, 190 |
+| tests/faults/ph2_dead_time_removed.patch | ph2 rising on the clock on which ph1 falls | logic | logic_failures, 238 |
 | tests/faults/track_not_reset.patch | track left out of the reset | logic | logic_reset_unknowns, 12 |
 
 ## Layout
@@ -346,4 +354,4 @@ Longer records are make targets outside CI:
 | `make rejection` | supply and core rail rejection at tt, nominal and 8 samples |
 | `make datasheet RUN="CI run on ..." VALUES=.../spec/values.csv` | the generated tables and plots of doc/datasheet.md from a sign-off run |
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. The main configuration runs in front, while the other configurations and the tests run beside it at the lowest priority and take the cores that its last runs leave idle. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on fcfb7fe).
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. The main configuration runs on all cores but one, and that core runs the crossings, the tests and the cells' configurations in turn, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on 11cf230), and prints each configuration's wall time and its own wall and CPU time at the end.

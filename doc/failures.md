@@ -68,3 +68,4 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 ## CI
 
 - With the model, the divider's bench and flow and two more faults added, and the crossings, the cells' configurations and the tests running beside the main configuration at nice 10, .ci/run took 30 min 6 s (CI run on 5f6608f). At nice 10 the background runs still took about a tenth of every core, and the main configuration took 1,783 s, against 1,522 s in the CI run on a0ba2f0 before the new benches. At nice 19, with each offset transient ending 16 us after its closing step in place of 24 us, .ci/run took 22 min 10 s (CI run on b09711c) with the same figures.
+- With the ripple-reduction loop the runs are slower and there are more of them, and the first .ci/run that shared the cores by -j alone (CI run on 8c12edb) took 48 min 10 s: the main configuration at -j 6 took 2,868 s, the crossings at -j 1 took 2,271 s, and the core that ran the tests and the cells' configurations sat idle after 2 minutes. That core now runs the crossings first and the tests after them, and the main configuration runs at -j 7, which gave 44 min 17 s (CI run on 11cf230). The 30 minutes that the specification aims at stay missed; nothing that a row reads was cut.
