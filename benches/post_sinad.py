@@ -4,7 +4,7 @@ import measure
 
 PERIODS = 128
 CYCLES = 15
-LEAD = 20e-6
+LEAD = 40e-6
 
 
 def main():

@@ -6,7 +6,7 @@ meiro-chop full-scale sine at the taps, read at the adc track ends
 
 * 15 cycles in 128 chopping periods (29.3 kHz), coherent with the samples
 * 40.5 mv peak at the taps, the tone of the earlier sinad figures at ss_cold
-.param vcm=0.9 vpeak=40.5m fsig={15 / (128 * 4u)} tend=542u
+.param vcm=0.9 vpeak=40.5m fsig={15 / (128 * 4u)} tend=562u
 
 * supplies and reference
 vdd vdd 0 {vdd}

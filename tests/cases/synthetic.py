@@ -232,7 +232,7 @@ def chopping_record(duration, ripple, seed):
                   "track": evaluate(time, track_pts), "ripple": evaluate(time, ripple_pts)}
 
 
-def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, duration=542e-6, seed=3):
+def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, duration=562e-6, seed=3):
     """A tap sine from t = 0, with a third harmonic of this peak added at the output."""
     time, chopping = chopping_record(duration, ripple, seed)
 

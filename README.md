@@ -115,11 +115,11 @@ The ADC reads the amplifier at the falling edges of chop_clock's track output. T
 | Gain of the track-end samples (adc_gain), nominal devices | 20.081 | 20.059 | 20.054 | 20.102 |
 | Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 0.1 to 0.8 mV | 0.2 to 1.0 mV | 0.0 to 0.7 mV | 0.0 to 0.9 mV |
 | Single sample from its period average around the 20 mV step (step.sample_error_mv), 8 samples | 3.33 to 3.91 mV | 3.89 to 4.88 mV | 4.34 to 5.20 mV | 3.19 to 4.07 mV |
-| SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | SINAD_MEAN | | |
-| SINAD of the single samples, same run | | SINAD_SINGLE | | |
-| Largest single sample in that run | | SINAD_PEAK | | |
+| SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | 62.9 dB | | |
+| SINAD of the single samples, same run | | 58.2 dB | | |
+| Largest single sample in that run | | 0.80 V | | |
 
-Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
+Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold has fallen from 77.3 dB for the means and 75.1 dB for the single samples (`make sinad` on commit e1414f1, before the loop and the clamp) to 62.9 and 58.2 dB; SINAD_CAUSE Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ### Ripple-reduction loop
 
@@ -253,7 +253,7 @@ The transient benches drive the amplifier from a core rail through a 1 mOhm meta
 
 ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp, and a ripple that never settles reads the whole record after release. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
 
-The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 20 us after settle falls, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
+The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 40 us after settle falls, once the ripple-reduction loop has left its fast window, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
 
 The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all six outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
 
