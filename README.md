@@ -107,7 +107,7 @@ The full-scale gain at ss_hot reads 19.81, against 19.71 in the CI run on fcfb7f
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 11cf230, except the SINAD, which is from `make sinad` on the same commit.
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 11cf230, except the SINAD, which is from `make sinad` on commit 70807ec (the same circuits, with the sine bench's window moved after the loop's fast window).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -115,11 +115,11 @@ The ADC reads the amplifier at the falling edges of chop_clock's track output. T
 | Gain of the track-end samples (adc_gain), nominal devices | 20.081 | 20.059 | 20.054 | 20.102 |
 | Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 0.1 to 0.8 mV | 0.2 to 1.0 mV | 0.0 to 0.7 mV | 0.0 to 0.9 mV |
 | Single sample from its period average around the 20 mV step (step.sample_error_mv), 8 samples | 3.33 to 3.91 mV | 3.89 to 4.88 mV | 4.34 to 5.20 mV | 3.19 to 4.07 mV |
-| SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | 62.9 dB | | |
-| SINAD of the single samples, same run | | 58.2 dB | | |
+| SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | 81.2 dB | | |
+| SINAD of the single samples, same run | | 60.3 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
 
-Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold has fallen from 77.3 dB for the means and 75.1 dB for the single samples (`make sinad` on commit e1414f1, before the loop and the clamp) to 62.9 and 58.2 dB; SINAD_CAUSE Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
+Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. The loop converged while the sine was moving, which can leave such a ripple for its slow rate to remove over some 1.6 ms (400 half periods), beyond the record; no run has separated that cause. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ### Ripple-reduction loop
 

@@ -50,8 +50,8 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The model's input bench first drove Cin and Cfb in quadrature in one .ac run, through the sense lines and the choppers. Through their resistance the Cin current has a real part, which read as 70 fF of extra Cfb (0.592 pF against 0.522 pF). Each capacitor is now taken in its own run, from the virtual-ground current over its own plate's voltage.
 - The logic testbench first printed its figures as `logic.failures = N`, and signoff read no figure from it, because a command bench's figures are printed under their own names and signoff adds the bench's name. The benches print `failures = N`, `checked = N` and `unknowns = N`.
 - The start-up post first took the ripple-reduction loop's convergence from the plain ripple of each half period. With 20 mV held at the taps that includes the chopper-edge transient, alike in both phases, which at ss_cold alone is about 4 mVpp, so the ripple never stayed within 5 mVpp there (sign-off run of the main configuration on the working tree). The post now reads the chopping ripple, the part that changes sign from ph1 to ph2. Its ratios first came from the step of the half-period means from two periods after release, and with 0.5 uA planted the amplitude fell under 1 mV within two or three half periods, so no run printed three. With 1 uA planted the ratios read up to 1.47 and the chopping ripple at ff_hot stayed near 5 mVpp after the fast window, because the integrator's finite gain (about 110) leaves an input offset in proportion to the correction it holds, so the loop converges to a level rather than to zero. The ratios now start in the second period after release, take each half period's mean against both neighbours, which also drops a linear drift of the main loop's settling, and are read against the mean of the last two amplitudes of the fast window, with 0.5 uA planted.
+- The full-scale sine's SINAD at ss_cold fell to 62.9 dB for the means of each period's two samples and 58.2 dB for the single samples (`make sinad` on commit 11cf230). The residual against a fitted sine was within 0.17 mV in every period but the first three, which held up to 3.8 mV: the sinad post's window started 20 us after settle falls, inside the ripple-reduction loop's fast window of 32 us, where the loop still follows the signal and then switches to its slow capacitors. The window now starts 40 us after settle falls, as the offset rows' does, and the record is 20 us longer, which gives 81.2 dB for the means and 60.3 dB for the single samples (`make sinad` on commit 70807ec). The single samples still carry ±0.54 mV of chopping ripple there, which is not fixed.
 
-- The full-scale sine's SINAD at ss_cold fell to 62.9 dB for the means of each period's two samples and 58.2 dB for the single samples (`make sinad` on commit 11cf230). The residual against a fitted sine was within 0.17 mV in every period but the first three, which held up to 3.8 mV: the sinad post's window started 20 us after settle falls, inside the ripple-reduction loop's fast window of 32 us, where the loop still follows the signal and then switches to its slow capacitors. The window now starts 40 us after settle falls, as the offset rows' does, and the record is 20 us longer.
 ## layout
 
 - The input pair's fingers landed 0.97 um right and 25.5 um up from where the wiring expected them, with 39 DRC errors, because `getcell` places a cell by its bounding box. `getcell NAME child 0 0` places it by its origin.
