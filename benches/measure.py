@@ -150,12 +150,13 @@ def chopping_ripple(time, vout, keep, periods):
     Each period is read at the same offsets in both halves, and half their difference keeps the triangle
     that the chopped offset leaves, while the chopper-edge transient and the adc's kickback, alike in both
     halves, drop out. Offsets where either half is left out by keep are skipped."""
+    kept_level = keep.astype(float)
     parts = []
     for start, stop in periods:
         half = 0.5 * (stop - start)
         offsets = np.linspace(0.0, half, 2001)[:-1]
         first, second = start + offsets, start + half + offsets
-        kept = (np.interp(first, time, keep.astype(float)) == 1) & (np.interp(second, time, keep.astype(float)) == 1)
+        kept = (np.interp(first, time, kept_level) == 1) & (np.interp(second, time, kept_level) == 1)
         odd = 0.5 * (np.interp(first[kept], time, vout) - np.interp(second[kept], time, vout))
         parts += [odd, -odd]
     values = np.concatenate(parts) if parts else np.array([])

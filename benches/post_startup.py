@@ -96,9 +96,9 @@ def main():
             measure.report("rrl_ratio", ratio)
 
     # the chopping ripple alone, since the chopper-edge transient that a held input leaves is alike in both phases
+    keep = measure.ripple_mask(time, record["ph1"], record["track"], periods[1, 0], periods[-1, 1])
     converged = None
     for start, stop in periods[1:]:
-        keep = measure.ripple_mask(time, record["ph1"], record["track"], start, stop)
         if measure.chopping_ripple(time, record["vout"], keep, [(start, stop)]) > CONVERGED:
             converged = None
         elif converged is None:
