@@ -52,7 +52,7 @@ xsw4p s_p ph2b d_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 
 * dead-time clamp
 * while both phases are low the output chopper leaves d_p and d_n open, and the charge that the other
-* choppers' gates put on vg would drive them to a rail. shorting them holds the first stage's output
+* choppers' gates put on vg would drive them some 150 mV apart. shorting them holds the first stage's output
 * at zero difference until the next phase reconnects the drivers.
 xdead_p1 dead_mid ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdead_p2 dead ph2 dead_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

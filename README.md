@@ -127,7 +127,7 @@ Any DC difference at the first stage's outputs d_p and d_n, from the mismatch of
 
 What the loop leaves is set by the integrator. Its input offset (0.79 mV spread over 8 samples at tt) and the correction voltage over its gain of about 110 keep its two virtual grounds apart, and every chopper edge moves the sense plates from one to the other, so that difference pumps charge into the integrator and the loop settles where the ripple's own sense charge cancels it. The demodulator joins the two sense plates in the dead clock, which halves that charge, and its gates swing only to one moderate-inversion Vgs above vcmi, so that the mismatch of their channel charge stays below the sense charge of the ripple. The injector has resistor tails, since transistor tails in weak inversion put 2qI of noise into the first stage's outputs (Design failures, ripple_loop).
 
-The first stage's outputs are shorted while both phases are low. In the dead clock the opening choppers leave vg about 10 mV off while the output chopper has cut the first stage from the drivers, and the first stage used to integrate that error to some 240 mV and dump it on the driver gates at the next edge. After the loop had removed the offset's ripple, that transient still left 8.2 mVpp in the settled periods after the 20 mV step at tt, and the clamp brings it to about 3 mVpp.
+The first stage's outputs are shorted while both phases are low. In the dead clock the opening choppers leave vg about 10 mV off while the output chopper has cut the first stage from the drivers, and the first stage used to integrate that error to about 150 mV between its outputs (at tt in the step bench, before the clamp) and dump it on the driver gates at the next edge. After the loop had removed the offset's ripple, that transient still left 8.2 mVpp in the settled periods after the 20 mV step at tt, and the clamp brings it to about 3 mVpp.
 
 Rows of the loop in the CI run on 11cf230, 8 samples at each corner where the row has samples:
 
