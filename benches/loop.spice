@@ -4,6 +4,7 @@ meiro-chop loop gain of the differential and cmfb loops, choppers held in each p
 * and everything they drive (feedback chopper, cmfb sense, adc inputs)
 
 .include benches/environment.spice
+.include circuits/ripple_loop.spice
 
 * supplies, reference and held phases
 vdd vdd 0 {vdd}

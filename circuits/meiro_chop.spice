@@ -9,3 +9,5 @@ xcmfb outp outn vcmfb vbn vdd vss cmfb
 xrrl outp outn d_p d_n ph1 ph2 rrl_clear rrl_fast vcmi ipr vtail vbn vdd vss ripple_loop
 xbias ibias vcmi ipr vtail vtcas vbn vdd vss bias
 .ends meiro_chop
+
+.include circuits/ripple_loop.spice

@@ -51,7 +51,7 @@ def input_network(environment, folder):
 
 
 def ripple_loop(environment, folder, cells):
-    sense = netlist.element(netlist.subcircuit(cells, "ripple_loop"), "xcs_p")
+    sense = netlist.element(netlist.subcircuit(cells, "rrl_sense"), "xcs_p")
     fast = netlist.element(netlist.subcircuit(cells, "rrl_integrator"), "xcfast_p")
     slow = netlist.element(netlist.subcircuit(cells, "rrl_integrator"), "xcslow_p")
     sizes = {}
