@@ -1,6 +1,6 @@
 // reference model of chop_clock for the testbench, not for synthesis
 module chop_clock_reference #(
-    parameter int FAST_PERIODS = 8
+    parameter int FAST_PERIODS = 6
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -9,7 +9,10 @@ module chop_clock_reference #(
     output logic settle,
     output logic track,
     output logic rrl_clear,
-    output logic rrl_fast
+    output logic rrl_fast,
+    output logic ph1i,
+    output logic ph2i,
+    output logic pjoin
 );
 
     localparam int SYNC_CLOCKS   = 2;
@@ -59,17 +62,26 @@ module chop_clock_reference #(
 
     assign {settle, ph1, ph2, track} = expected(clocks);
 
-    // clocks since the release of rst_n, held once rrl_fast has fallen
+    // clocks since the release of rst_n, held one clock after rrl_fast has fallen
     int released;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             released <= 0;
-        else if (released < FAST_END)
+        else if (released <= FAST_END)
             released <= released + 1;
     end
 
     assign rrl_clear = released < SETTLE_END;
     assign rrl_fast  = released < FAST_END;
+
+    // input chopper open from the first dead clock through the fall of rrl_fast, and the
+    // plates joined in between
+    logic input_open;
+
+    assign input_open = released > SETTLE_END && released <= FAST_END;
+    assign ph1i  = ph1 && !input_open;
+    assign ph2i  = ph2 && !input_open;
+    assign pjoin = released > CHOP_START && released < FAST_END;
 
 endmodule

@@ -6,7 +6,7 @@ module chop_clock_reset_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast;
+    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, ph1i, ph2i, pjoin;
 
     chop_clock dut (
         .clk       (clk),
@@ -16,7 +16,10 @@ module chop_clock_reset_tb;
         .settle    (settle),
         .track     (track),
         .rrl_clear (rrl_clear),
-        .rrl_fast  (rrl_fast)
+        .rrl_fast  (rrl_fast),
+        .ph1i      (ph1i),
+        .ph2i      (ph2i),
+        .pjoin     (pjoin)
     );
 
     always #(HALF_PERIOD) clk = !clk;
@@ -53,7 +56,7 @@ module chop_clock_reset_tb;
     end
 
     // outputs at both clock edges, before the registers update
-    wire [5:0] outputs = {ph1, ph2, settle, track, rrl_clear, rrl_fast};
+    wire [8:0] outputs = {ph1, ph2, settle, track, rrl_clear, rrl_fast, ph1i, ph2i, pjoin};
 
     always @(clk) begin
         if (armed) begin
