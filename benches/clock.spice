@@ -1,6 +1,6 @@
 * chop_clock through d_cosim, with kit output buffers
 
-.subckt clock_source clk rst_n ph1 ph2 settle track rrl_clear rrl_fast ph1i ph2i pjoin vdd vss
+.subckt clock_source clk rst_n ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join vdd vss
 
 * analog to digital
 aclock_in [clk rst_n] [clk_d rst_n_d] clock_in
@@ -8,13 +8,13 @@ aclock_in [clk rst_n] [clk_d rst_n_d] clock_in
 + rise_delay=100p fall_delay=100p
 
 * divider, built by make build
-adivider [rst_n_d clk_d] [pjoin_d ph2i_d ph1i_d fast_d clear_d track_d settle_d ph2_d ph1_d] divider
+adivider [rst_n_d clk_d] [input_join_d input_ph2_d input_ph1_d fast_d clear_d track_d settle_d ph2_d ph1_d] divider
 .model divider d_cosim simulation="$ROOT/build/chop_clock.so" delay=400p
 
 * digital to analog
 * dac_bridge drives against node 0, so vss must be the bench ground
-aclock_out [ph1_d ph2_d settle_d track_d clear_d fast_d ph1i_d ph2i_d pjoin_d]
-+ [ph1_a ph2_a settle_a track_a clear_a fast_a ph1i_a ph2i_a pjoin_a] clock_out
+aclock_out [ph1_d ph2_d settle_d track_d clear_d fast_d input_ph1_d input_ph2_d input_join_d]
++ [ph1_a ph2_a settle_a track_a clear_a fast_a input_ph1_a input_ph2_a input_join_a] clock_out
 .model clock_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=1n t_fall=1n
 
@@ -25,8 +25,8 @@ xbuf_settle settle_a vss vss vdd vdd settle sky130_fd_sc_hd__buf_2
 xbuf_track track_a vss vss vdd vdd track sky130_fd_sc_hd__buf_2
 xbuf_clear clear_a vss vss vdd vdd rrl_clear sky130_fd_sc_hd__buf_2
 xbuf_fast fast_a vss vss vdd vdd rrl_fast sky130_fd_sc_hd__buf_2
-xbuf_ph1i ph1i_a vss vss vdd vdd ph1i sky130_fd_sc_hd__buf_2
-xbuf_ph2i ph2i_a vss vss vdd vdd ph2i sky130_fd_sc_hd__buf_2
-xbuf_pjoin pjoin_a vss vss vdd vdd pjoin sky130_fd_sc_hd__buf_2
+xbuf_input_ph1 input_ph1_a vss vss vdd vdd input_ph1 sky130_fd_sc_hd__buf_2
+xbuf_input_ph2 input_ph2_a vss vss vdd vdd input_ph2 sky130_fd_sc_hd__buf_2
+xbuf_input_join input_join_a vss vss vdd vdd input_join sky130_fd_sc_hd__buf_2
 
 .ends clock_source

@@ -14,7 +14,7 @@ vph2 ph2 0 0
 vsettle settle 0 0
 vclear rrl_clear 0 0
 vfast rrl_fast 0 0
-vjoin pjoin 0 0
+vjoin input_join 0 0
 vhalf vhalf 0 {vdd/2}
 
 * sense lines from the 0.9 v common mode, 200 ohm and 0.5 pf each
@@ -26,7 +26,7 @@ xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * meiro_chop, with the probes between the ota and its loads
 xchop_in inp inn cin_p cin_n ph1 ph2 vdd 0 chopper
-xjoin cin_p cin_n pjoin vdd 0 plate_join
+xjoin cin_p cin_n input_join vdd 0 plate_join
 xchop_fb outn outp fb_p fb_n ph1 ph2 vdd 0 chopper
 xcaps cin_p cin_n fb_p fb_n vg_p vg_n 0 cap_array
 xvg vg_p vg_n vcmi ipr settle vdd 0 input_bias

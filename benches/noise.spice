@@ -14,7 +14,7 @@ vph2 ph2 0 0
 vsettle settle 0 0
 vclear rrl_clear 0 0
 vfast rrl_fast 0 0
-vjoin pjoin 0 0
+vjoin input_join 0 0
 vhalf vhalf 0 {vdd/2}
 
 * sense lines from the 0.9 v common mode, 200 ohm and 0.5 pf each
@@ -26,7 +26,7 @@ rline_n cm inn sky130_fd_pr__res_generic_m1 w=1 l=1550
 xcline_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast ph1 ph2 pjoin vdd 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast ph1 ph2 input_join vdd 0 meiro_chop
 
 * adc inputs held in track
 vtrack track 0 {vdd}

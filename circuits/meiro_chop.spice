@@ -1,6 +1,6 @@
-.subckt meiro_chop inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast ph1i ph2i pjoin vdd vss
-xchop_in inp inn cin_p cin_n ph1i ph2i vdd vss chopper
-xjoin cin_p cin_n pjoin vdd vss plate_join
+.subckt meiro_chop inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast input_ph1 input_ph2 input_join vdd vss
+xchop_in inp inn cin_p cin_n input_ph1 input_ph2 vdd vss chopper
+xjoin cin_p cin_n input_join vdd vss plate_join
 xchop_fb outn outp fb_p fb_n ph1 ph2 vdd vss chopper
 xcaps cin_p cin_n fb_p fb_n vg_p vg_n vss cap_array
 xvg vg_p vg_n vcmi ipr settle vdd vss input_bias

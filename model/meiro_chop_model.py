@@ -145,7 +145,7 @@ def triangular_ripple(gm1, raw_offset, miller, half_period=CHOP_PERIOD / 2):
 
 # ripple-reduction loop
 
-FAST_PERIODS = 8
+FAST_PERIODS = 6
 
 
 def ripple_per_current(miller, half_period=CHOP_PERIOD / 2):

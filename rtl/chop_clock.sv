@@ -9,9 +9,9 @@ module chop_clock #(
     output logic track,
     output logic rrl_clear,
     output logic rrl_fast,
-    output logic ph1i,
-    output logic ph2i,
-    output logic pjoin
+    output logic input_ph1,
+    output logic input_ph2,
+    output logic input_join
 );
 
     // reset synchronizer
@@ -40,8 +40,8 @@ module chop_clock #(
             settle   <= 1'b1;
             ph1      <= 1'b1;
             ph2      <= 1'b1;
-            ph1i     <= 1'b1;
-            ph2i     <= 1'b1;
+            input_ph1     <= 1'b1;
+            input_ph2     <= 1'b1;
             track    <= 1'b0;
         end else begin
             count <= count + 6'd1;
@@ -51,8 +51,8 @@ module chop_clock #(
             ph1    <= !chopping || (count >= 6'd1 && count <= 6'd31);
             ph2    <= !chopping || (count >= 6'd33);
             // input chopper, open in the fast window
-            ph1i   <= !chopping || (!rrl_fast && count >= 6'd1 && count <= 6'd31);
-            ph2i   <= !chopping || (!rrl_fast && count >= 6'd33);
+            input_ph1   <= !chopping || (!rrl_fast && count >= 6'd1 && count <= 6'd31);
+            input_ph2   <= !chopping || (!rrl_fast && count >= 6'd33);
             // adc window, 22 clocks into each phase and ending one clock before it falls
             track  <= chopping && ((count >= 6'd23 && count <= 6'd30) || (count >= 6'd55 && count <= 6'd62));
         end
@@ -62,28 +62,28 @@ module chop_clock #(
     // Only the reset sets rrl_clear, since a later settle sequence must keep the integrator's charge.
     // The count 0 right after settle is counted as well, which makes rrl_fast fall with ph2 at the
     // end of period FAST_PERIODS rather than one period later.
-    // pjoin rises with the first ph1 and falls with rrl_fast, one clock after the input phases
-    // fall and one clock before ph1i rises, so the join never conducts with the input chopper.
+    // input_join rises with the first ph1 and falls with rrl_fast, one clock after the input phases
+    // fall and one clock before input_ph1 rises, so the join never conducts with the input chopper.
     logic [3:0] fast_periods;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             rrl_clear    <= 1'b1;
             rrl_fast     <= 1'b1;
-            pjoin        <= 1'b0;
+            input_join        <= 1'b0;
             fast_periods <= 4'd0;
         end else begin
             if (count == 6'd63)
                 rrl_clear <= 1'b0;
 
             if (chopping && count == 6'd1 && rrl_fast)
-                pjoin <= 1'b1;
+                input_join <= 1'b1;
 
             if (chopping && count == 6'd0 && rrl_fast) begin
                 fast_periods <= fast_periods + 4'd1;
                 if (fast_periods == FAST_PERIODS) begin
                     rrl_fast <= 1'b0;
-                    pjoin    <= 1'b0;
+                    input_join    <= 1'b0;
                 end
             end
         end

@@ -4,7 +4,7 @@ module chop_clock_cosim (
 );
 
     // The d_cosim pins are taken most significant bit first, so an instance
-    // lists [rst_n clk] and [pjoin ph2i ph1i rrl_fast rrl_clear track settle ph2 ph1]. Single vectors
+    // lists [rst_n clk] and [input_join input_ph2 input_ph1 rrl_fast rrl_clear track settle ph2 ph1]. Single vectors
     // are used because vlnggen does not keep the order of scalar ports.
     chop_clock divider (
         .clk       (inputs[0]),
@@ -15,9 +15,9 @@ module chop_clock_cosim (
         .track     (outputs[3]),
         .rrl_clear (outputs[4]),
         .rrl_fast  (outputs[5]),
-        .ph1i      (outputs[6]),
-        .ph2i      (outputs[7]),
-        .pjoin     (outputs[8])
+        .input_ph1      (outputs[6]),
+        .input_ph2      (outputs[7]),
+        .input_join     (outputs[8])
     );
 
 endmodule

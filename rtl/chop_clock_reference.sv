@@ -10,9 +10,9 @@ module chop_clock_reference #(
     output logic track,
     output logic rrl_clear,
     output logic rrl_fast,
-    output logic ph1i,
-    output logic ph2i,
-    output logic pjoin
+    output logic input_ph1,
+    output logic input_ph2,
+    output logic input_join
 );
 
     localparam int SYNC_CLOCKS   = 2;
@@ -80,8 +80,8 @@ module chop_clock_reference #(
     logic input_open;
 
     assign input_open = released > SETTLE_END && released <= FAST_END;
-    assign ph1i  = ph1 && !input_open;
-    assign ph2i  = ph2 && !input_open;
-    assign pjoin = released > CHOP_START && released < FAST_END;
+    assign input_ph1  = ph1 && !input_open;
+    assign input_ph2  = ph2 && !input_open;
+    assign input_join = released > CHOP_START && released < FAST_END;
 
 endmodule

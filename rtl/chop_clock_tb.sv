@@ -17,9 +17,9 @@ module chop_clock_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, ph1i, ph2i, pjoin;
+    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join;
     wire  expected_ph1, expected_ph2, expected_settle, expected_track;
-    wire  expected_rrl_clear, expected_rrl_fast, expected_ph1i, expected_ph2i, expected_pjoin;
+    wire  expected_rrl_clear, expected_rrl_fast, expected_input_ph1, expected_input_ph2, expected_input_join;
 
     chop_clock dut (
         .clk       (clk),
@@ -30,9 +30,9 @@ module chop_clock_tb;
         .track     (track),
         .rrl_clear (rrl_clear),
         .rrl_fast  (rrl_fast),
-        .ph1i      (ph1i),
-        .ph2i      (ph2i),
-        .pjoin     (pjoin)
+        .input_ph1      (input_ph1),
+        .input_ph2      (input_ph2),
+        .input_join     (input_join)
     );
 
     chop_clock_reference #(.FAST_PERIODS(FAST_PERIODS)) reference (
@@ -44,9 +44,9 @@ module chop_clock_tb;
         .track     (expected_track),
         .rrl_clear (expected_rrl_clear),
         .rrl_fast  (expected_rrl_fast),
-        .ph1i      (expected_ph1i),
-        .ph2i      (expected_ph2i),
-        .pjoin     (expected_pjoin)
+        .input_ph1      (expected_input_ph1),
+        .input_ph2      (expected_input_ph2),
+        .input_join     (expected_input_join)
     );
 
     always #(HALF_PERIOD) clk = !clk;
@@ -111,9 +111,9 @@ module chop_clock_tb;
 
         rst_n = 1'b0;
         #0.5;
-        if ({settle, ph1, ph2, track, rrl_clear, rrl_fast, ph1i, ph2i, pjoin} !== 9'b111011110)
+        if ({settle, ph1, ph2, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join} !== 9'b111011110)
             fail($sformatf("outputs %b%b%b%b%b%b%b%b%b 0.5 ns after rst_n fell, not the reset values",
-                           settle, ph1, ph2, track, rrl_clear, rrl_fast, ph1i, ph2i, pjoin));
+                           settle, ph1, ph2, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join));
 
         hold = draw(0, 7);
         if (hold < 2) begin
@@ -165,9 +165,9 @@ module chop_clock_tb;
     logic last_ph1 = 1'b1;
     logic last_ph2 = 1'b1;
     logic last_rrl_fast = 1'b1;
-    logic last_ph1i = 1'b1;
-    logic last_ph2i = 1'b1;
-    logic last_pjoin = 1'b0;
+    logic last_input_ph1 = 1'b1;
+    logic last_input_ph2 = 1'b1;
+    logic last_input_join = 1'b0;
     int   floating_clocks = 0;
     bit   last_chopping = 0;
     int   dead_clocks = 0;
@@ -191,9 +191,9 @@ module chop_clock_tb;
             if ({rrl_clear, rrl_fast} !== {expected_rrl_clear, expected_rrl_fast})
                 fail($sformatf("rrl_clear rrl_fast = %b %b, reference %b %b",
                                rrl_clear, rrl_fast, expected_rrl_clear, expected_rrl_fast));
-            if ({ph1i, ph2i, pjoin} !== {expected_ph1i, expected_ph2i, expected_pjoin})
-                fail($sformatf("ph1i ph2i pjoin = %b %b %b, reference %b %b %b",
-                               ph1i, ph2i, pjoin, expected_ph1i, expected_ph2i, expected_pjoin));
+            if ({input_ph1, input_ph2, input_join} !== {expected_input_ph1, expected_input_ph2, expected_input_join})
+                fail($sformatf("input_ph1 input_ph2 input_join = %b %b %b, reference %b %b %b",
+                               input_ph1, input_ph2, input_join, expected_input_ph1, expected_input_ph2, expected_input_join));
 
             // reset synchronizer
             if (since_release < SYNC_CLOCKS && dut.reset_n !== 1'b0)
@@ -212,11 +212,11 @@ module chop_clock_tb;
                 if (after_fast)
                     later_sequences++;
             end else if (since_release == SETTLE_END + 1) begin
-                if ({ph1, ph2, ph1i, ph2i, pjoin} !== 5'b00000)
-                    fail("both phases, both input phases and pjoin low expected one clock after settle fell");
+                if ({ph1, ph2, input_ph1, input_ph2, input_join} !== 5'b00000)
+                    fail("both phases, both input phases and input_join low expected one clock after settle fell");
             end else if (since_release == FIRST_RISE) begin
-                if ({ph1, ph2, ph1i, ph2i, pjoin} !== 5'b10001)
-                    fail("ph1 and pjoin alone expected two clocks after settle fell");
+                if ({ph1, ph2, input_ph1, input_ph2, input_join} !== 5'b10001)
+                    fail("ph1 and input_join alone expected two clocks after settle fell");
             end
             if (since_release > SETTLE_END && settle !== 1'b0)
                 fail("settle high again without a reset");
@@ -238,16 +238,16 @@ module chop_clock_tb;
 
             // input chopper and the join of its plates
             if (since_release > SETTLE_END && since_release <= FAST_END) begin
-                if ({ph1i, ph2i} !== 2'b00)
-                    fail($sformatf("ph1i ph2i = %b %b in the fast window", ph1i, ph2i));
-            end else if ({ph1i, ph2i} !== {ph1, ph2}) begin
-                fail($sformatf("ph1i ph2i = %b %b against ph1 ph2 = %b %b outside the fast window",
-                               ph1i, ph2i, ph1, ph2));
+                if ({input_ph1, input_ph2} !== 2'b00)
+                    fail($sformatf("input_ph1 input_ph2 = %b %b in the fast window", input_ph1, input_ph2));
+            end else if ({input_ph1, input_ph2} !== {ph1, ph2}) begin
+                fail($sformatf("input_ph1 input_ph2 = %b %b against ph1 ph2 = %b %b outside the fast window",
+                               input_ph1, input_ph2, ph1, ph2));
             end
-            if (pjoin !== (since_release >= FIRST_RISE && since_release < FAST_END))
-                fail($sformatf("pjoin %b %0d clocks after release", pjoin, since_release));
-            if (pjoin && (ph1i || ph2i))
-                fail("pjoin high together with an input phase");
+            if (input_join !== (since_release >= FIRST_RISE && since_release < FAST_END))
+                fail($sformatf("input_join %b %0d clocks after release", input_join, since_release));
+            if (input_join && (input_ph1 || input_ph2))
+                fail("input_join high together with an input phase");
 
             // phases and track in chopping
             chopping = settle === 1'b0 && last_settle === 1'b0;
@@ -280,21 +280,21 @@ module chop_clock_tb;
                 if (track !== ((ph1 || ph2) && phase_age >= 22 && phase_age <= 29))
                     fail($sformatf("track %b with the phase %0d clocks high", track, phase_age));
 
-                // Every closing of pjoin or an input phase must follow a clock on which all three
+                // Every closing of input_join or an input phase must follow a clock on which all three
                 // were low, and the plates must never float for longer than that one clock.
-                if (ph1i && ph2i)
-                    fail("ph1i and ph2i high together in chopping");
-                if (((pjoin && !last_pjoin) || (ph1i && !last_ph1i) || (ph2i && !last_ph2i))
-                        && (last_pjoin || last_ph1i || last_ph2i))
-                    fail("pjoin or an input phase rose without a clock of break");
-                if (pjoin && !last_pjoin && !(ph1 && !last_ph1))
-                    fail("pjoin rose without ph1");
-                if (last_pjoin && !pjoin) begin
+                if (input_ph1 && input_ph2)
+                    fail("input_ph1 and input_ph2 high together in chopping");
+                if (((input_join && !last_input_join) || (input_ph1 && !last_input_ph1) || (input_ph2 && !last_input_ph2))
+                        && (last_input_join || last_input_ph1 || last_input_ph2))
+                    fail("input_join or an input phase rose without a clock of break");
+                if (input_join && !last_input_join && !(ph1 && !last_ph1))
+                    fail("input_join rose without ph1");
+                if (last_input_join && !input_join) begin
                     if (!(last_rrl_fast && !rrl_fast))
-                        fail("pjoin fell without rrl_fast");
+                        fail("input_join fell without rrl_fast");
                     joins++;
                 end
-                if (!pjoin && !ph1i && !ph2i) begin
+                if (!input_join && !input_ph1 && !input_ph2) begin
                     floating_clocks++;
                     if (floating_clocks > 1)
                         fail("input plates floating for more than one clock");
@@ -314,9 +314,9 @@ module chop_clock_tb;
             last_ph1 = ph1;
             last_ph2 = ph2;
             last_rrl_fast = rrl_fast;
-            last_ph1i = ph1i;
-            last_ph2i = ph2i;
-            last_pjoin = pjoin;
+            last_input_ph1 = input_ph1;
+            last_input_ph2 = input_ph2;
+            last_input_join = input_join;
             last_chopping = chopping;
 
             if (checked == CLOCKS) begin
@@ -327,7 +327,7 @@ module chop_clock_tb;
                 if (fast_ends < 2)
                     fail("fewer than two release sequences ran to the fall of rrl_fast");
                 if (joins < 2)
-                    fail("fewer than two release sequences ran to the fall of pjoin");
+                    fail("fewer than two release sequences ran to the fall of input_join");
                 if (late_period_ends < 2)
                     fail("fewer than two period ends seen with rrl_fast already low");
                 if (later_sequences < 2)
@@ -336,7 +336,7 @@ module chop_clock_tb;
                          resets_in_settle, resets_in_release, resets_in_chopping, settle_ends);
                 $display("rrl_fast fell %0d times and stayed low through %0d period ends, %0d later settle sequences",
                          fast_ends, late_period_ends, later_sequences);
-                $display("pjoin fell %0d times", joins);
+                $display("input_join fell %0d times", joins);
                 $display("failures = %0d", failures);
                 $display("checked = %0d", checked);
                 $finish;

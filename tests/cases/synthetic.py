@@ -10,7 +10,7 @@ RELEASE = 5.0745e-6
 
 MARGIN_NAMES = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
 EDGE_TAU = 0.7e-6
-FAST_PERIODS = 8
+FAST_PERIODS = 6
 
 
 def ph1_rises(release, stop, clocks=64):
