@@ -9,7 +9,8 @@ RELEASE_DELAY = 40e-6
 TRACKS_PER_PERIOD = 2
 MIN_ROWS = 10
 
-TRANSIENT_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track", "idd")
+SINE_COLUMNS = ("time", "vtap", "vout", "ph1", "settle", "track")
+TRANSIENT_COLUMNS = SINE_COLUMNS + ("idd",)
 STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup", "fast")
 MARGIN_COLUMNS = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
 STEP_COLUMNS = TRANSIENT_COLUMNS + ("vset", "iin_p", "iin_n", "itail") + MARGIN_COLUMNS
@@ -279,6 +280,11 @@ def sample_means(record, periods):
     return period_samples(record["time"], record["vout"], record["track"], periods).mean(axis=1)
 
 
+def phase_difference(samples):
+    """Mean over the periods of the ph1 track-end sample less the ph2 one."""
+    return float(np.mean(samples[:, 0] - samples[:, 1]))
+
+
 # spectra
 
 def power_spectrum(values, cycles):
@@ -303,10 +309,57 @@ def sinad_db(values, cycles):
     return float(10 * np.log10(spectrum[cycles] / rest))
 
 
+def tone_phasor(values, cycles):
+    """Complex peak amplitude of the tone in this bin of a coherent record."""
+    values = np.asarray(values, dtype=float)
+    return 2 * np.fft.rfft(values)[cycles] / len(values)
+
+
 def tone_amplitude(values, cycles):
     """Peak amplitude of the tone in this bin of a coherent record."""
-    values = np.asarray(values, dtype=float)
-    return float(2 * np.abs(np.fft.rfft(values)[cycles]) / len(values))
+    return float(np.abs(tone_phasor(values, cycles)))
+
+
+def tone_gain(inputs, outputs, cycles):
+    """Amplitude ratio of the tone from one coherent record to another, negative where the output is inverted."""
+    source = tone_phasor(inputs, cycles)
+    if np.abs(source) == 0:
+        raise MeasureError("the input holds no tone")
+    ratio = tone_phasor(outputs, cycles) / source
+    return float(np.abs(ratio) * (1 if ratio.real >= 0 else -1))
+
+
+class Sine:
+    """Track-end samples of the taps and of the output over count whole periods from lead after settle falls.
+
+    Each row holds a period's ph1 sample and then its ph2 sample, so the flattened rows are the single
+    samples in time order, and the taps must carry the coherent tone of this many cycles."""
+
+    def __init__(self, record, lead, count, cycles):
+        time, track = record["time"], record["track"]
+        self.window = record_window(record, lead, count, "in the sine window")
+        self.cycles = cycles
+        self.taps = period_samples(time, record["vtap"], track, self.window)
+        self.samples = period_samples(time, record["vout"], track, self.window)
+        power_spectrum(self.taps.ravel(), cycles)
+        self.means = self.samples.mean(axis=1)
+
+    def sinad_db(self):
+        """SINAD of the means of each period's two samples."""
+        return sinad_db(self.means, self.cycles)
+
+    def single_sinad_db(self):
+        return sinad_db(self.samples.ravel(), self.cycles)
+
+    def single_gain(self):
+        """Gain of the single samples at the tone, against the taps at the same instants."""
+        return tone_gain(self.taps.ravel(), self.samples.ravel(), self.cycles)
+
+    def alternation(self):
+        """Signed amplitude of the single samples' component at half their rate, positive with ph1 above ph2.
+
+        It is half the mean difference of a period's two samples, to which a coherent tone adds nothing."""
+        return 0.5 * phase_difference(self.samples)
 
 
 # step response

@@ -108,6 +108,10 @@ def main():
         converged = time[-1]
     measure.report("rrl_converge_us", (converged - release) * 1e6)
 
+    # what the loop leaves in the settled periods
+    settled_ripple = measure.chopping_ripple(time, record["vout"], keep, periods[-2:])
+    measure.report("chopping_ripple_settled_mv", settled_ripple * 1e3)
+
 
 if __name__ == "__main__":
     measure.run(main)

@@ -47,6 +47,11 @@ def main():
     sample_error = max(np.max(measure.sample_errors(record, step.baseline)),
                        np.max(measure.sample_errors(record, step.final)))
 
+    # ph1 against ph2 track-end sample, over the spans of the two ripple figures
+    differences = [measure.phase_difference(measure.period_samples(time, record["vout"], record["track"], span))
+                   for span in (step.baseline, late)]
+    sample_difference = max(abs(difference) for difference in differences)
+
     # first-stage margins over the baseline and the settled periods after the step
     windows = [(step.baseline[0, 0], step.baseline[-1, 1]), (step.final[0, 0], step.final[-1, 1])]
     clear = measure.away_from_edges(time, record["ph1"], windows)
@@ -57,6 +62,7 @@ def main():
     measure.report("ripple_after_mv", ripple_after * 1e3)
     measure.report("sample_error_mv", sample_error * 1e3)
     measure.report("chopping_ripple_after_mv", chopping_after * 1e3)
+    measure.report("sample_difference_mv", sample_difference * 1e3)
     measure.report("idd_ua", measure.span_mean(time, record["idd"], step.baseline) * 1e6)
     measure.report("adc_gain", step.adc_gain(record))
     measure.report("tail_ua", measure.span_mean(time, record["itail"], step.final) * 1e6)

@@ -308,3 +308,19 @@ def test_step_under_1mv_fails():
         make_step(tap_step=0.9e-3, out_step=18e-3)
     step, _ = make_step(tap_step=1.1e-3, out_step=22e-3)
     assert step.gain == pytest.approx(20.0, abs=1e-3)
+
+
+# tones and phases
+
+@pytest.mark.parametrize("gain, shift", [(20.0, 0.4), (-19.9, 0.4), (0.5, -1.2)])
+def test_tone_gain(gain, shift):
+    index = np.arange(256)
+    source = 0.04 * np.sin(2 * np.pi * 20 * index / 256)
+    output = gain * 0.04 * np.sin(2 * np.pi * 20 * index / 256 - shift) + 0.01 * (-1.0) ** index
+    assert measure.tone_gain(source, output, 20) == pytest.approx(gain, abs=1e-9)
+
+
+def test_phase_difference_keeps_sign():
+    samples = np.array([[0.5, 0.2], [0.4, 0.3], [0.1, 0.2]])
+    assert measure.phase_difference(samples) == pytest.approx(0.1, abs=1e-12)
+    assert measure.phase_difference(samples[:, ::-1]) == pytest.approx(-0.1, abs=1e-12)

@@ -18,6 +18,9 @@ def write_all(folder):
         synthetic.write_record(folder / f"offset_{name}.dat", record)
     record, _ = synthetic.startup_record()
     synthetic.write_record(folder / "startup.dat", record)
+    frequency = 20 / (128 * synthetic.PERIOD)
+    record = synthetic.sine_record(frequency, alternation=1e-3, noise=(0.2e-3, -0.1e-3, 0.3e-3))
+    synthetic.write_record(folder / "sine_reset.dat", record, list(measure.SINE_COLUMNS))
 
 
 def run(script, folder):
@@ -27,12 +30,15 @@ def run(script, folder):
 
 
 @pytest.mark.parametrize("script, names", [
-    ("post_step.py", ["gain", "settle_us", "ripple_mv", "ripple_after_mv", "sample_error_mv", "chopping_ripple_after_mv", "idd_ua", "adc_gain", "tail_ua"] + ["headroom_mv"] * 5
+    ("post_step.py", ["gain", "settle_us", "ripple_mv", "ripple_after_mv", "sample_error_mv", "chopping_ripple_after_mv",
+                      "sample_difference_mv", "idd_ua", "adc_gain", "tail_ua"] + ["headroom_mv"] * 5
      + ["iin_p_na", "iin_n_na", "tap_step_mv", "tap_step_error_pct"]),
     ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 3 + ["adc_deviation_mv"] * 3
      + ["tap_step_mv"] * 3),
     ("post_unequal_lines.py", ["vos_uv", "tap_step_mv"]),
-    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv", "tap_mv", "rrl_ratio", "rrl_converge_us"]),
+    ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv", "tap_mv", "rrl_ratio", "rrl_converge_us",
+                         "chopping_ripple_settled_mv"]),
+    ("post_sine_reset.py", ["sinad_single_db", "sinad_db", "gain_single", "alternation_mv", "tap_peak_mv"]),
 ])
 def test_script_prints_figures(tmp_path, script, names):
     write_all(tmp_path)
@@ -52,6 +58,7 @@ def test_script_prints_figures(tmp_path, script, names):
     ("post_offset.py", "offset_0p9.dat"),
     ("post_unequal_lines.py", "offset_lines.dat"),
     ("post_startup.py", "startup.dat"),
+    ("post_sine_reset.py", "sine_reset.dat"),
 ])
 @pytest.mark.parametrize("damage", ["missing", "garbled", "truncated"])
 def test_script_refuses_with_one_line(tmp_path, script, record, damage):

@@ -187,3 +187,41 @@ def test_ripple_that_stays_reads_the_whole_record(tmp_path, run_post):
     write_startup(tmp_path, record)
     figures = run_post(post_startup)
     assert figures["rrl_converge_us"] == [pytest.approx((record["time"][-1] - release) * 1e6, abs=1e-6)]
+
+
+# chopping ripple of the settled periods
+
+def last_periods(record, release):
+    starts = synthetic.ph1_rises(release, record["time"][-1])
+    return starts[starts + PERIOD <= record["time"][-1]]
+
+
+def test_settled_ripple_of_the_triangle(tmp_path, run_post):
+    record, _ = synthetic.startup_record(ripple=2e-3)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["chopping_ripple_settled_mv"] == [pytest.approx(4.0, abs=0.01)]
+
+
+@pytest.mark.parametrize("from_end, counted", [(1, True), (2, True), (3, False)])
+def test_settled_ripple_takes_the_last_two_periods(tmp_path, run_post, from_end, counted):
+    """1 mV that changes sign with ph1 over one period, on a triangle of 0.1 mV."""
+    record, release = synthetic.startup_record(ripple=0.1e-3, tau=0.5e-6)
+    start = last_periods(record, release)[-from_end]
+    time = record["time"]
+    inside = (time >= start) & (time < start + PERIOD)
+    record["vout"] = record["vout"] + np.where(inside, 1e-3 * (2 * record["ph1"] / synthetic.VDD - 1), 0.0)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["chopping_ripple_settled_mv"] == [pytest.approx(2.2 if counted else 0.2, abs=0.01)]
+
+
+def test_settled_ripple_ignores_what_both_phases_share(tmp_path, run_post):
+    """A smooth 5 mV pulse of 0.4 us in the middle of each half of the last period drops out."""
+    record, release = synthetic.startup_record(ripple=0.1e-3, tau=0.5e-6)
+    start = last_periods(record, release)[-1]
+    time = record["time"]
+    for half in (start, start + PERIOD / 2):
+        inside = (time >= half + 0.8e-6) & (time < half + 1.2e-6)
+        pulse = 5e-3 * np.sin(np.pi * (time - half - 0.8e-6) / 0.4e-6) ** 2
+        record["vout"] = record["vout"] + np.where(inside, pulse, 0.0)
+    write_startup(tmp_path, record)
+    assert run_post(post_startup)["chopping_ripple_settled_mv"] == [pytest.approx(0.2, abs=0.03)]

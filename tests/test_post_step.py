@@ -445,3 +445,58 @@ def test_chopping_ripple_keeps_the_triangle_only(tmp_path, run_post, tail):
     assert figures["chopping_ripple_after_mv"] == [pytest.approx(20.0, abs=0.1)]
     if tail:
         assert figures["ripple_after_mv"][0] > 21.0
+
+
+# ph1 against ph2 track-end samples
+
+def alternate(record, start, stop, amount):
+    """Add amount while ph1 is high and take it away while ph1 is low, from start to stop."""
+    sign = 2 * record["ph1"] / synthetic.VDD - 1
+    time = record["time"]
+    record["vout"] = record["vout"] + np.where((time >= start) & (time < stop), amount * sign, 0.0)
+
+
+def test_sample_difference_of_the_triangle(tmp_path, run_post):
+    """The triangle reads +1/8 of its peak at the ph1 track end and -1/8 at the ph2 one."""
+    record, _ = synthetic.step_record(ripple=8e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["sample_difference_mv"] == [pytest.approx(2.0, abs=1e-3)]
+
+
+@pytest.mark.parametrize("amount", [0.2e-3, -0.2e-3])
+@pytest.mark.parametrize("span", ["baseline", "late"])
+def test_sample_difference_in_either_span(tmp_path, run_post, amount, span):
+    record, midpoint = synthetic.step_record(ripple=0.0)
+    edges = rises(record)
+    if span == "baseline":
+        start, stop = edges[edges < midpoint][-3], midpoint
+    else:
+        start, stop = midpoint + post_step.RIPPLE_AFTER, record["time"][-1] + 1
+    alternate(record, start, stop, amount)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["sample_difference_mv"] == [pytest.approx(0.4, abs=1e-4)]
+
+
+@pytest.mark.parametrize("before, after, expected", [(0.2e-3, -0.3e-3, 0.6), (-0.35e-3, 0.1e-3, 0.7)])
+def test_sample_difference_takes_the_larger(tmp_path, run_post, before, after, expected):
+    record, midpoint = synthetic.step_record(ripple=0.0)
+    alternate(record, 0.0, midpoint, before)
+    alternate(record, midpoint + post_step.RIPPLE_AFTER, record["time"][-1] + 1, after)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["sample_difference_mv"] == [pytest.approx(expected, abs=1e-4)]
+
+
+def test_sample_difference_averages_the_periods(tmp_path, run_post):
+    """1 mV in one of the two baseline periods reads as 0.5 mV."""
+    record, midpoint = synthetic.step_record(ripple=0.0)
+    edges = rises(record)
+    alternate(record, edges[edges < midpoint][-2], edges[edges < midpoint][-1], 0.5e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["sample_difference_mv"] == [pytest.approx(0.5, abs=1e-4)]
+
+
+def test_sample_difference_leaves_out_the_step_transient_and_the_edge_tail(tmp_path, run_post):
+    record, midpoint = synthetic.step_record(ripple=0.0, tail=0.3)
+    alternate(record, midpoint, midpoint + post_step.RIPPLE_AFTER - PERIOD, 5e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["sample_difference_mv"] == [pytest.approx(0.0, abs=1e-4)]

@@ -232,16 +232,29 @@ def chopping_record(duration, ripple, seed):
                   "track": evaluate(time, track_pts), "ripple": evaluate(time, ripple_pts)}
 
 
-def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, duration=562e-6, seed=3):
-    """A tap sine from t = 0, with a third harmonic of this peak added at the output."""
+def held_levels(time, values):
+    """Values held over successive half periods from the first ph1 rise, repeating from the start."""
+    first = ph1_rises(RELEASE, time[-1] + PERIOD)[0]
+    index = np.floor((time - first) / (PERIOD / 2)).astype(int)
+    return np.where(time >= first, np.asarray(values, dtype=float)[index % len(values)], 0.0)
+
+
+def sine_record(frequency, amplitude=40e-3, gain=20.0, harmonic=0.0, ripple=0.0, alternation=0.0, noise=(0.0,),
+                delay=0.0, duration=562e-6, seed=3):
+    """A tap sine from t = 0, its output delayed, with a third harmonic of this peak added at the output.
+
+    alternation adds while ph1 is high and takes away while it is low, and noise is a sequence of levels held
+    over successive half periods."""
     time, chopping = chopping_record(duration, ripple, seed)
 
     phase = 2 * np.pi * frequency * time
+    late = 2 * np.pi * frequency * (time - delay)
     vtap = amplitude * np.sin(phase)
     return {
         "time": time,
         "vtap": vtap,
-        "vout": gain * vtap + harmonic * np.sin(3 * phase) + chopping["ripple"],
+        "vout": gain * amplitude * np.sin(late) + harmonic * np.sin(3 * late) + chopping["ripple"]
+        + alternation * (2 * chopping["ph1"] / VDD - 1) + held_levels(time, noise),
         "ph1": chopping["ph1"],
         "settle": chopping["settle"],
         "track": chopping["track"],

@@ -1,0 +1,46 @@
+meiro-chop full-scale sine at the taps from before the release of rst_n, read at the adc track ends
+
+.include benches/environment.spice
+.include benches/clock.spice
+.include circuits/meiro_chop.spice
+
+* 20 cycles in 128 chopping periods (39.06 khz), coherent with the samples and running through the reset
+* the post reads 128 periods from 40 us after settle falls, which end 557.2 us into the run
+.param vcm=0.9 vpeak=40m fsig={20 / (128 * 4u)} tend=557.5u
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vidd vdd vdd_ip 0
+vref vref 0 {vdd/2}
+iref vdd ibias 10u
+
+* core rail, shunt and the load that sets the tap voltage
+vrail rail 0 {vcm}
+vset tap_set 0 sin(0 {vpeak} {fsig})
+xload tap_set load 0 shunt_load
+xshunt rail load inp inn tap_p tap_n 0 shunt_taps
+
+* 16 mhz clock, reset and divider
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast vdd 0 clock_source
+
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast vdd_ip 0 meiro_chop
+
+* adc sampling inputs, one track window in each phase from chop_clock
+xadc_p outp track vref vdd 0 adc_input
+xadc_n outn track vref vdd 0 adc_input
+
+.options reltol=1e-4
+.tran 5n {tend} 0 10n
+
+.control
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track)
+run
+set wr_singlescale
+set wr_vecnames
+let vtap = v(tap_p) - v(tap_n)
+let vout = v(outp) - v(outn)
+wrdata sine_reset.dat vtap vout ph1 settle track
+.endc
+.end

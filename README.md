@@ -231,12 +231,12 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 | Bench | Deck | Figures |
 |---|---|---|
-| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, ripple_after_mv, sample_error_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na, iin_n_na, tap_step_mv and tap_step_error_pct; with vstart and vstep set, the reversal in the crossings |
+| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, ripple_after_mv, sample_error_mv, chopping_ripple_after_mv, sample_difference_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na, iin_n_na, tap_step_mv and tap_step_error_pct; with vstart and vstep set, the reversal in the crossings |
 | offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode |
 | noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
 | loop | benches/loop.spice | pm_diff_deg, pm_cm_deg and the OTA's open-loop gain ota_gain_db in each held phase, with the operating point of its DC fixture |
 | unequal_lines | benches/unequal_lines.spice, post benches/post_unequal_lines.py | vos_uv at 0.9 V with 200 Ohm on the inp line and 1 kOhm on the inn line |
-| startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv, tap_mv, rrl_ratio and rrl_converge_us; with ioffset set, a planted offset current between the first stage's outputs |
+| startup | benches/startup.spice, post benches/post_startup.py | t_us, vg_release_mv, out_reset_mv, tap_mv, rrl_ratio, rrl_converge_us and chopping_ripple_settled_mv; with ioffset set, a planted offset current between the first stage's outputs, and with vin set, another tap voltage |
 | rrl_range | benches/rrl_range.spice | range_ua of the injector at each end of the integrator's swing, gm4_us, vint_swing_v |
 | rail_move | benches/rail_move.spice, post benches/post_step.py | gain after a rail change and a new reset |
 | vg_dc | benches/vg_dc.spice | vg_diff_mv, r_path_gohm |
@@ -244,6 +244,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | cap_ratio | benches/cap_ratio.spice | ratio of each side, side_mismatch_pct, and the four capacitances in pF |
 | pair_offset | benches/pair_offset.spice | vos_mv of the input pair with its drains held level |
 | sinad | benches/sinad.spice, post benches/post_sinad.py | sinad_db of the period means and sinad_single_db, at ss_cold outside CI |
+| sine_reset | benches/sine_reset.spice, post benches/post_sine_reset.py | sinad_single_db, sinad_db, gain_single, alternation_mv and tap_peak_mv of a sine that runs through the reset |
 | rejection | benches/rejection.spice, post benches/post_rejection.py | psrr_db and rail_rejection_db with the output at each tone, at tt outside CI |
 | model | command model/run_model.py, decks benches/model_stage.spice, model_input.spice, model_edges.spice, model_rrl.spice and noise.spice | vn_nv with its terms, noise_err_pct, dr_db, gain with its terms, vos_uv, ripple_open_mv, the loop's rates and ripple_mv |
 | logic | command benches/logic.sh, testbenches rtl/chop_clock_tb.sv (against rtl/chop_clock_reference.sv) and rtl/chop_clock_reset_tb.sv in Icarus | failures, checked, unknowns |
@@ -251,9 +252,11 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
-ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp, and a ripple that never settles reads the whole record after release. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
+ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. sample_difference_mv is the ph1 track-end sample less the ph2 one, averaged over the two periods before the step and, apart, over the periods of ripple_after_mv, and the larger of the two magnitudes. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp, and a ripple that never settles reads the whole record after release. chopping_ripple_settled_mv is the chopping ripple over the last two periods of the run. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
 
 The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chopping periods (29.3 kHz), so the record is coherent. Its post takes 128 whole periods from 40 us after settle falls, once the ripple-reduction loop has left its fast window, and computes the SINAD of the means of each period's two samples and of the single samples, with DC left out. The bench sits in sweeps/meiro_chop_sweeps.toml, which CI does not read, and `make sinad` runs it at ss_cold.
+
+The sine_reset bench drives a sine of 40 mV peak at the taps, 20 cycles in 128 chopping periods (39.06 kHz), from t = 0, so the signal is already moving when rst_n is released and through the ripple-reduction loop's fast window. Its post reads the same 128 periods from 40 us after settle falls, and the record ends 0.3 us after the last of them (557.5 us). sinad_single_db is the SINAD of the 256 single track-end samples and sinad_db that of the means of each period's two samples, with DC left out. gain_single is the tone's amplitude in the single samples over its amplitude in the tap voltage read at the same track ends, negative if inverted, and tap_peak_mv is the latter. alternation_mv is half the mean of the ph1 sample less the ph2 sample of each period, which is the signed amplitude of the single samples' component at half their rate, since a coherent tone adds nothing there.
 
 The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all six outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
 
