@@ -82,7 +82,8 @@ def main():
     fast_end = fast_end[fast_end > release]
     if len(fast_end) == 0:
         raise measure.MeasureError("rrl_fast does not fall after settle")
-    spans = half_periods(time, record["ph1"], periods[1, 0])
+    # the input chopper stays open in the fast window, so the first period after release holds no step of the input
+    spans = half_periods(time, record["ph1"], periods[0, 0])
     spans = [span for span in spans if span[1] <= fast_end[0] + 0.5 * measure.DEAD_CLOCK]
     amplitudes, spans = ripple_amplitudes(time, record["vout"], spans)
     if len(amplitudes) < 4:

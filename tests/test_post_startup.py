@@ -161,16 +161,20 @@ def test_short_record_fails(signoff_dir):
 
 
 def test_ripple_reduction_ratio_and_convergence(tmp_path, run_post):
-    record, release = synthetic.startup_record(ripple=60e-3, ripple_decay=0.7, tau=0.5e-6)
+    # the input chopper is open in the fast window, so the output holds zero until it ends
+    release = 15e-6 + 66 * synthetic.CLOCK
+    fast_end = synthetic.ph1_rises(release, 160e-6)[0] + synthetic.FAST_PERIODS * PERIOD
+    record, release = synthetic.startup_record(ripple=0.15, ripple_decay=0.5, tau=0.5e-6, out_release=0.0,
+                                               input_at=fast_end)
     write_startup(tmp_path, record)
     figures = run_post(post_startup)
     ratios = figures["rrl_ratio"]
     assert len(ratios) >= 3
-    assert ratios == [pytest.approx(0.7, abs=0.04)] * len(ratios)
-    # the chopping ripple falls under 5 mVpp a few periods into the fast window, at a period boundary
+    assert ratios == [pytest.approx(0.5, abs=0.04)] * len(ratios)
+    # the chopping ripple falls under 5 mVpp once the input's step has settled, at a period boundary
     starts = (synthetic.ph1_rises(release, 160e-6) - release) * 1e6
     converged = figures["rrl_converge_us"][0]
-    assert starts[1] < converged < starts[6]
+    assert starts[1] < converged < 40
     assert np.min(np.abs(starts - converged)) < 0.01
 
 

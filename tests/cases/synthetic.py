@@ -172,10 +172,16 @@ def offset_record(vos, duration=72e-6, gain=20.0, **options):
 
 def startup_record(duration=160e-6, ramp_start=0.0, ramp=10e-6, reset_at=15e-6, release=None,
                    tap=20e-3, gain=20.0, out_reset=3e-3, out_release=-0.1, tau=4e-6,
-                   vg_first=0.4e-3, vg_later=-0.2e-3, ripple=2e-3, ripple_decay=1.0, idd=210e-6, seed=2):
-    """Supply ramp from 0, tap input held, output settling from its reset value."""
+                   vg_first=0.4e-3, vg_later=-0.2e-3, ripple=2e-3, ripple_decay=1.0, idd=210e-6, seed=2,
+                   input_at=None):
+    """Supply ramp from 0, tap input held, output settling from its reset value.
+
+    The output settles towards zero from release and towards the input's level from input_at, which is
+    the release itself unless given."""
     if release is None:
         release = reset_at + 2 * CLOCK + 64 * CLOCK
+    if input_at is None:
+        input_at = release
     rises = ph1_rises(release, duration)
     settle_pts, ph1_pts = logic_points(release, duration)
     supply_pts = [(0.0, 0.0), (ramp_start, 0.0), (ramp_start + ramp, VDD), (duration, VDD)]
@@ -192,8 +198,11 @@ def startup_record(duration=160e-6, ramp_start=0.0, ramp=10e-6, reset_at=15e-6, 
     scale = supply / VDD
     final = gain * tap
     before = time < release
+    held = out_release * np.exp(-np.clip(time - release, 0, None) / tau)
+    at_input = out_release * np.exp(-(input_at - release) / tau)
     vout = np.where(before, np.interp(time, *pwl(reset_pts)),
-                    final + (out_release - final) * np.exp(-np.clip(time - release, 0, None) / tau))
+                    np.where(time < input_at, held,
+                             final + (at_input - final) * np.exp(-np.clip(time - input_at, 0, None) / tau)))
     record = {
         "time": time,
         "vtap": np.full_like(time, tap),
