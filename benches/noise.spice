@@ -26,7 +26,7 @@ rline_n cm inn sky130_fd_pr__res_generic_m1 w=1 l=1550
 xcline_p inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcline_n inn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast ph1 ph2 input_join vdd 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast ph1 ph2 input_join ph1 ph2 vdd 0 meiro_chop
 
 * adc inputs held in track
 vtrack track 0 {vdd}

@@ -22,9 +22,9 @@ xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 1.03u 0 1.031u {vdd})
-xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2 vdd 0 clock_source
 
-xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast input_ph1 input_ph2 input_join vdd_ip 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2 vdd_ip 0 meiro_chop
 
 * adc sampling inputs, one track window in each phase from chop_clock
 xadc_p outp track vref vdd 0 adc_input

@@ -22,9 +22,9 @@ xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 * 16 mhz clock, reset and divider
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
-xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join vdd 0 clock_source
+xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2 vdd 0 clock_source
 
-xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast input_ph1 input_ph2 input_join vdd_ip 0 meiro_chop
+xdut inp inn outp outn ibias ph1 ph2 settle rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2 vdd_ip 0 meiro_chop
 
 * bench-only offset fixture
 * nominal devices have no offset for the ripple-reduction loop to remove, so its convergence is read with

@@ -1,6 +1,7 @@
 // reference model of chop_clock for the testbench, not for synthesis
 module chop_clock_reference #(
-    parameter int FAST_PERIODS = 6
+    parameter int FAST_PERIODS = 6,
+    parameter int HOLD_PERIODS = 2
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -12,7 +13,9 @@ module chop_clock_reference #(
     output logic rrl_fast,
     output logic input_ph1,
     output logic input_ph2,
-    output logic input_join
+    output logic input_join,
+    output logic demod_ph1,
+    output logic demod_ph2
 );
 
     localparam int SYNC_CLOCKS   = 2;
@@ -27,6 +30,9 @@ module chop_clock_reference #(
 
     // rrl_fast falls on this clock, count 0 after FAST_PERIODS whole periods
     localparam int FAST_END = CHOP_START + FAST_PERIODS * PERIOD;
+
+    // the demodulator resumes with ph1 on the clock after this one
+    localparam int HOLD_END = FAST_END + HOLD_PERIODS * PERIOD;
 
     // ph1, ph2 and track at each count of a chopping period
     logic [2:0] period_table [PERIOD];
@@ -62,13 +68,13 @@ module chop_clock_reference #(
 
     assign {settle, ph1, ph2, track} = expected(clocks);
 
-    // clocks since the release of rst_n, held one clock after rrl_fast has fallen
+    // clocks since the release of rst_n, held one clock after the demodulator's hold has ended
     int released;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             released <= 0;
-        else if (released <= FAST_END)
+        else if (released <= HOLD_END)
             released <= released + 1;
     end
 
@@ -83,5 +89,12 @@ module chop_clock_reference #(
     assign input_ph1  = ph1 && !input_open;
     assign input_ph2  = ph2 && !input_open;
     assign input_join = released > CHOP_START && released < FAST_END;
+
+    // demodulator in its dead state for the periods after rrl_fast falls
+    logic demod_open;
+
+    assign demod_open = released > FAST_END && released <= HOLD_END;
+    assign demod_ph1  = ph1 && !demod_open;
+    assign demod_ph2  = ph2 && !demod_open;
 
 endmodule

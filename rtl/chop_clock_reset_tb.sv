@@ -6,7 +6,7 @@ module chop_clock_reset_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join;
+    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join, demod_ph1, demod_ph2;
 
     chop_clock dut (
         .clk       (clk),
@@ -17,9 +17,11 @@ module chop_clock_reset_tb;
         .track     (track),
         .rrl_clear (rrl_clear),
         .rrl_fast  (rrl_fast),
-        .input_ph1      (input_ph1),
-        .input_ph2      (input_ph2),
-        .input_join     (input_join)
+        .input_ph1 (input_ph1),
+        .input_ph2 (input_ph2),
+        .input_join(input_join),
+        .demod_ph1 (demod_ph1),
+        .demod_ph2 (demod_ph2)
     );
 
     always #(HALF_PERIOD) clk = !clk;
@@ -56,7 +58,8 @@ module chop_clock_reset_tb;
     end
 
     // outputs at both clock edges, before the registers update
-    wire [8:0] outputs = {ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join};
+    wire [10:0] outputs = {ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join,
+                           demod_ph1, demod_ph2};
 
     always @(clk) begin
         if (armed) begin

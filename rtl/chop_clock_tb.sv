@@ -15,11 +15,16 @@ module chop_clock_tb;
     localparam int FAST_PERIODS = 6;
     localparam int FAST_END     = FIRST_RISE - 1 + 64 * FAST_PERIODS;
 
+    // the demodulator stays in its dead state for this many whole periods after rrl_fast falls
+    localparam int HOLD_PERIODS = 2;
+    localparam int HOLD_END     = FAST_END + 64 * HOLD_PERIODS;
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join;
+    wire  ph1, ph2, settle, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join, demod_ph1, demod_ph2;
     wire  expected_ph1, expected_ph2, expected_settle, expected_track;
     wire  expected_rrl_clear, expected_rrl_fast, expected_input_ph1, expected_input_ph2, expected_input_join;
+    wire  expected_demod_ph1, expected_demod_ph2;
 
     chop_clock dut (
         .clk       (clk),
@@ -30,12 +35,14 @@ module chop_clock_tb;
         .track     (track),
         .rrl_clear (rrl_clear),
         .rrl_fast  (rrl_fast),
-        .input_ph1      (input_ph1),
-        .input_ph2      (input_ph2),
-        .input_join     (input_join)
+        .input_ph1 (input_ph1),
+        .input_ph2 (input_ph2),
+        .input_join(input_join),
+        .demod_ph1 (demod_ph1),
+        .demod_ph2 (demod_ph2)
     );
 
-    chop_clock_reference #(.FAST_PERIODS(FAST_PERIODS)) reference (
+    chop_clock_reference #(.FAST_PERIODS(FAST_PERIODS), .HOLD_PERIODS(HOLD_PERIODS)) reference (
         .clk       (clk),
         .rst_n     (rst_n),
         .ph1       (expected_ph1),
@@ -44,9 +51,11 @@ module chop_clock_tb;
         .track     (expected_track),
         .rrl_clear (expected_rrl_clear),
         .rrl_fast  (expected_rrl_fast),
-        .input_ph1      (expected_input_ph1),
-        .input_ph2      (expected_input_ph2),
-        .input_join     (expected_input_join)
+        .input_ph1 (expected_input_ph1),
+        .input_ph2 (expected_input_ph2),
+        .input_join(expected_input_join),
+        .demod_ph1 (expected_demod_ph1),
+        .demod_ph2 (expected_demod_ph2)
     );
 
     always #(HALF_PERIOD) clk = !clk;
@@ -83,6 +92,7 @@ module chop_clock_tb;
     int settle_ends = 0;
     int fast_ends = 0;
     int joins = 0;
+    int holds = 0;
     int late_period_ends = 0;
     int later_sequences = 0;
     int gaps = 0;
@@ -111,9 +121,11 @@ module chop_clock_tb;
 
         rst_n = 1'b0;
         #0.5;
-        if ({settle, ph1, ph2, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join} !== 9'b111011110)
-            fail($sformatf("outputs %b%b%b%b%b%b%b%b%b 0.5 ns after rst_n fell, not the reset values",
-                           settle, ph1, ph2, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join));
+        if ({settle, ph1, ph2, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join, demod_ph1, demod_ph2}
+                !== 11'b11101111011)
+            fail($sformatf("outputs %b%b%b%b%b%b%b%b%b%b%b 0.5 ns after rst_n fell, not the reset values",
+                           settle, ph1, ph2, track, rrl_clear, rrl_fast, input_ph1, input_ph2, input_join,
+                           demod_ph1, demod_ph2));
 
         hold = draw(0, 7);
         if (hold < 2) begin
@@ -168,6 +180,7 @@ module chop_clock_tb;
     logic last_input_ph1 = 1'b1;
     logic last_input_ph2 = 1'b1;
     logic last_input_join = 1'b0;
+    logic last_demod_ph1 = 1'b1;
     int   floating_clocks = 0;
     bit   last_chopping = 0;
     int   dead_clocks = 0;
@@ -194,6 +207,9 @@ module chop_clock_tb;
             if ({input_ph1, input_ph2, input_join} !== {expected_input_ph1, expected_input_ph2, expected_input_join})
                 fail($sformatf("input_ph1 input_ph2 input_join = %b %b %b, reference %b %b %b",
                                input_ph1, input_ph2, input_join, expected_input_ph1, expected_input_ph2, expected_input_join));
+            if ({demod_ph1, demod_ph2} !== {expected_demod_ph1, expected_demod_ph2})
+                fail($sformatf("demod_ph1 demod_ph2 = %b %b, reference %b %b",
+                               demod_ph1, demod_ph2, expected_demod_ph1, expected_demod_ph2));
 
             // reset synchronizer
             if (since_release < SYNC_CLOCKS && dut.reset_n !== 1'b0)
@@ -248,6 +264,20 @@ module chop_clock_tb;
                 fail($sformatf("input_join %b %0d clocks after release", input_join, since_release));
             if (input_join && (input_ph1 || input_ph2))
                 fail("input_join high together with an input phase");
+
+            // demodulator held after the fast window
+            if (since_release > FAST_END && since_release <= HOLD_END) begin
+                if ({demod_ph1, demod_ph2} !== 2'b00)
+                    fail($sformatf("demod_ph1 demod_ph2 = %b %b in the demodulator's hold", demod_ph1, demod_ph2));
+            end else if ({demod_ph1, demod_ph2} !== {ph1, ph2}) begin
+                fail($sformatf("demod_ph1 demod_ph2 = %b %b against ph1 ph2 = %b %b outside the hold",
+                               demod_ph1, demod_ph2, ph1, ph2));
+            end
+            if (since_release == HOLD_END + 1) begin
+                if (!(demod_ph1 && ph1 && !last_demod_ph1))
+                    fail("demod_ph1 did not rise with ph1 at the end of the hold");
+                holds++;
+            end
 
             // phases and track in chopping
             chopping = settle === 1'b0 && last_settle === 1'b0;
@@ -317,6 +347,7 @@ module chop_clock_tb;
             last_input_ph1 = input_ph1;
             last_input_ph2 = input_ph2;
             last_input_join = input_join;
+            last_demod_ph1 = demod_ph1;
             last_chopping = chopping;
 
             if (checked == CLOCKS) begin
@@ -328,6 +359,8 @@ module chop_clock_tb;
                     fail("fewer than two release sequences ran to the fall of rrl_fast");
                 if (joins < 2)
                     fail("fewer than two release sequences ran to the fall of input_join");
+                if (holds < 2)
+                    fail("fewer than two release sequences ran to the end of the demodulator's hold");
                 if (late_period_ends < 2)
                     fail("fewer than two period ends seen with rrl_fast already low");
                 if (later_sequences < 2)
@@ -336,7 +369,7 @@ module chop_clock_tb;
                          resets_in_settle, resets_in_release, resets_in_chopping, settle_ends);
                 $display("rrl_fast fell %0d times and stayed low through %0d period ends, %0d later settle sequences",
                          fast_ends, late_period_ends, later_sequences);
-                $display("input_join fell %0d times", joins);
+                $display("input_join fell %0d times, the demodulator's hold ended %0d times", joins, holds);
                 $display("failures = %0d", failures);
                 $display("checked = %0d", checked);
                 $finish;

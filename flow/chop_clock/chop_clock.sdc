@@ -17,6 +17,6 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # outputs drive the sky130_fd_sc_hd__buf_2 cells in front of the amplifier
-set_output_delay -clock clk -max 12.5 [get_ports {ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join}]
-set_output_delay -clock clk -min 0 [get_ports {ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join}]
-set_load 0.01 [get_ports {ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join}]
+set_output_delay -clock clk -max 12.5 [get_ports {ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2}]
+set_output_delay -clock clk -min 0 [get_ports {ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2}]
+set_load 0.01 [get_ports {ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2}]
