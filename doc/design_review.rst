@@ -246,7 +246,7 @@ and U4 concern steps that are not built yet.
        to converge after reset would then bring back tens of mVpp of ripple after every step, and
        more after a ±40 mV reversal, while a ripple row read only before the step still passes.
      - serious
-     - The integrator is fast only for 8 chopping periods after the power-up reset (chop_clock's
+     - The integrator is fast only for the first chopping periods after the power-up reset (chop_clock's
        rrl_fast) and about 170 times slower after it, by switching Cint. Cint is cleared only in
        the reset that follows rst_n (rrl_clear). The ripple is read before and after the step and
        after a reversal.
@@ -293,3 +293,61 @@ and U4 concern steps that are not built yet.
      - Budgets come from measured run times. .ci/run shares the cores by ``signoff run -j`` and
        never by priority, and the README gives the measured wall time, CPU time and step-run time.
      - the README's CI figures, measured in a clean clone on eight cores.
+
+Review of the ripple-reduction loop as built
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A ±40 mV sine at 39 kHz running through the release of rst_n leaves the single track-end
+       samples alternating between ph1 and ph2 by ±3.8 mV at tt, because the fast integrator
+       follows the sine's curvature in the sense current and freezes it when rrl_fast falls.
+       The single samples' SINAD reads 47.2 dB at tt.
+     - serious
+     - The input chopper runs on its own phases, input_ph1 and input_ph2, which stay low while
+       rrl_fast is high, and plate_join joins the two Cin input plates meanwhile, so the loop
+       converges on the offset alone. The demodulator runs on demod_ph1 and demod_ph2, which hold
+       it in its dead state for the two periods after rrl_fast falls, while the output steps to the
+       input.
+     - ``sine_reset.sinad_single_db`` (at least 66 dB, nominal devices, four corners); the fault
+       plate_join_gates_swapped (function_tt).
+   * - W2
+     - Joining the input plates through the input chopper itself (both phases high) in the fast
+       window drives 34 to 67 uA through the lines and gates, and the gates' mismatch leaves the
+       plates about 0.25 mV apart, a new offset when the chopper opens.
+     - serious
+     - Both input phases are low while the plates are joined, with one clock of break on either
+       side, so no tap current flows in the window.
+     - logic bench: input_join never high with an input phase, one break clock each side; the
+       fault join_break_removed (logic_failures).
+   * - W3
+     - With 8 fast periods the input arrives 32 us after settle falls, and at ss_hot a full-scale
+       input is still moving when the rows' windows open at 40 us.
+     - serious
+     - The fast window is 6 periods with the fast integrating capacitors at 33 fF, so the input
+       arrives 24.1 us after settle falls, four periods before the windows.
+     - ``startup.rrl_converge_us`` and ``startup.chopping_ripple_settled_mv`` with 40 mV held
+       through reset at tt and ss_hot (rows rrl_converge_full_scale, rrl_ripple_full_scale);
+       ``startup.rrl_ratio`` at the four corners.
+   * - W5
+     - ripple_loop held the sense capacitors, the demodulator and its gate level as well as the
+       integrator and injector, so no part of it could be drawn as a leaf.
+     - serious
+     - The devices moved into the leaves rrl_sense and rrl_demod. ripple_loop holds instances only
+       and is included by the top level, and the configurations list leaves alone.
+     - the cells lists of signoff/meiro_chop.toml and signoff/crossings.toml.
+   * - W6
+     - The integrator's input offset and finite gain keep its two virtual grounds apart, which
+       pumps charge at every chopper edge, so the two track-end samples of a period differ by up
+       to 1.85 mV under mismatch.
+     - serious
+     - See the integrator's entry in the datasheet's ripple-reduction loop section.
+     - ``step.sample_difference_mv`` (at most 0.5 mV, 8 samples, four corners).

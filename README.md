@@ -11,11 +11,12 @@ Chopping at 250 kHz moves the OTA's offset and flicker noise out of the 40 kHz s
                                  input chopper (straight) ──► Cin 10 pF ──► vg_p/vg_n ──► input_pair ──► ota ──► outp/outn ──► ADC
                                                                                ▲                         ▲  ▲
                                                             input_bias (pseudo-resistors, reset)      cmfb  bias ◄── ibias 10 uA
- clk 16 MHz ──► chop_clock ──► buf_2 ──► ph1, ph2, settle ──► choppers, output chopper, reset switches
-                                    ├──► rrl_clear, rrl_fast ──► ripple_loop
+ clk 16 MHz ──► chop_clock ──► buf_2 ──► ph1, ph2, settle ──► feedback chopper, output chopper, reset switches
+                                    ├──► input_ph1, input_ph2, input_join ──► input chopper, plate_join
+                                    ├──► rrl_clear, rrl_fast, demod_ph1, demod_ph2 ──► ripple_loop
                                     └──► track ──► ADC track and hold
 
- outp/outn ──► Csense 14 fF ──► demodulator ──► integrator, Cint 47 fF fast, 8 pF slow ──► injector ──► first-stage outputs
+ outp/outn ──► Csense 14 fF ──► demodulator ──► integrator, Cint fast and slow ──► injector ──► first-stage outputs
 ```
 
 The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of the shunt, so a load current gives a positive output step.
@@ -189,7 +190,8 @@ The model's ripple is the triangle of the OTA's raw offset, gm1 times the raw of
 | outp, outn | output | vdd/2 common mode, ±0.8 V differential at full scale, ±0.9 V at the ADC's hold instant | ADC sampling input |
 | ibias | input | 10 uA into the pin | reference current |
 | ph1, ph2, settle | input | vdd logic | from chop_clock |
-| rrl_clear, rrl_fast | input | vdd logic | clear and fast window of the ripple-reduction loop, from chop_clock |
+| input_ph1, input_ph2, input_join | input | vdd logic | input chopper's phases and the join of the input plates, from chop_clock |
+| rrl_clear, rrl_fast, demod_ph1, demod_ph2 | input | vdd logic | clear, fast window and demodulator phases of the ripple-reduction loop, from chop_clock |
 
 | chop_clock port | Direction | Use |
 |---|---|---|
@@ -200,13 +202,16 @@ The model's ripple is the triangle of the OTA's raw offset, gm1 times the raw of
 | settle | output | high in reset and for the first 64 clocks after it |
 | track | output | ADC track window, high for counts 23 to 30 and 55 to 62 in chopping, low in reset and settle |
 | rrl_clear | output | high in reset and until the end of the settle sequence that follows it |
-| rrl_fast | output | high in reset and for the first 8 chopping periods after settle falls (FAST_PERIODS), then low until the next reset |
+| rrl_fast | output | high in reset and for the first 6 chopping periods after settle falls (FAST_PERIODS), then low until the next reset |
+| input_ph1, input_ph2 | output | as ph1 and ph2, but both low from the dead clock after settle falls until rrl_fast has fallen |
+| input_join | output | high from the first ph1 after settle falls until rrl_fast falls, one clock apart from the input phases on either side |
+| demod_ph1, demod_ph2 | output | as ph1 and ph2, but both low for the two chopping periods after rrl_fast falls (HOLD_PERIODS) |
 
 While settle is high both phases are high, so the choppers join their pairs of nodes and the reset switches hold the virtual grounds at vcmi. Every capacitor then holds no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, then both are low for one clock, and ph1 rises on the next clock.
 
 The ADC tracks while track is high and holds at its falling edge, one clock before the phase falls and 1.875 us after the chopper edge, so the kickback of its sampling capacitors has 500 ns to settle and the chopper-edge transient has decayed to a few millivolts. Each chopping period thus gives two samples (500 kS/s) at the same place in ph1 and ph2. The ripple-reduction loop removes most of the triangular ripple of the OTA's offset, so single samples can be used, and the mean of a period's two samples cancels what is left of it. The chopper-edge residual has the same sign in both phases and stays in both as a gain error of the samples.
 
-The ripple-reduction loop needs the first 8 chopping periods after each reset (32 us, while rrl_fast is high) to converge, so the samples of that time should be discarded, as the offset rows already do for the first 40 us after settle falls.
+While rrl_fast is high the input chopper is open and plate_join joins the two Cin input plates, so the ripple-reduction loop converges on the offset alone, whatever the taps carry, and the output reads zero. The input chopper closes 24.1 us after settle falls, the output steps to the input, and the demodulator stays in its dead state for two more periods while that step settles, so that the loop does not take the step's sense charge for an offset. The samples of the first 10 chopping periods after settle falls (40 us, 11 periods from the release of rst_n) must be discarded, as the rows do.
 
 rst_n must be held low until the core rail is stable, and pulsed low again after any change of the rail of more than about 50 mV. The input capacitors couple most of a rail step onto the virtual grounds, which return to vcmi only through the pseudo-resistors (about 0.8 GOhm and 11 pF, some 9 ms), and the input pair has no headroom for that at 1.62 V. One settle sequence of 4 us restores the operating point. The rail_move bench moves the rail from 0.6 to 1.2 V, pulses rst_n and checks the gain.
 

@@ -13,8 +13,9 @@ The input chopper turns the tap voltage into a 250 kHz square wave across the in
                      input chopper (straight) ──► Cin 10 pF ──► vg_p/vg_n ──► input_pair ──► ota ──► outp/outn ──► ADC
                                                                    ▲                         ▲  ▲
                                                 input_bias (pseudo-resistors, reset)      cmfb  bias ◄── ibias 10 uA
- clk 16 MHz ──► chop_clock ──► ph1, ph2, settle ──► choppers, output chopper, reset switches
-                          ├──► rrl_clear, rrl_fast ──► ripple_loop
+ clk 16 MHz ──► chop_clock ──► ph1, ph2, settle ──► feedback chopper, output chopper, reset switches
+                          ├──► input_ph1, input_ph2, input_join ──► input chopper, plate_join
+                          ├──► rrl_clear, rrl_fast, demod_ph1, demod_ph2 ──► ripple_loop
                           └──► track ──► ADC track and hold
 
  outp/outn ──► Csense ──► demodulator (ph1, ph2) ──► integrator (Cint) ──► injector ──► first-stage outputs d_p/d_n
@@ -29,7 +30,10 @@ The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side 
 | input_pair | PMOS pair of eight 50 um by 1 um fingers in its own n-well, common centroid with dummies (drawn) |
 | input_bias | NMOS pseudo-resistors from each virtual ground to vcmi, and the reset switches |
 | ota | cascoded PMOS tail, first stage with NMOS loads, output chopper with a dead-time clamp of the first stage's outputs, second stage with Miller compensation |
-| ripple_loop | ripple-reduction loop: sense capacitors from the outputs, demodulator in phase with the output chopper, and the two blocks below |
+| plate_join | transmission gate that joins the two Cin input plates while the input chopper is open |
+| ripple_loop | ripple-reduction loop, a level of instances only: rrl_sense, rrl_demod and the two blocks below |
+| rrl_sense | sense capacitors from the outputs |
+| rrl_demod | demodulator in phase with the output chopper, with its gate level and the join of the sense plates in the dead clock |
 | rrl_integrator | fully differential integrator with fast and slow integrating capacitors and its clear |
 | rrl_injector | degenerated NMOS pair that sinks the correcting current from the first stage's outputs |
 | cmfb | continuous-time common-mode feedback that holds each output at vdd/2 |
@@ -49,6 +53,9 @@ The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side 
 | settle | input | vdd logic | reset of the virtual grounds from chop_clock |
 | rrl_clear | input | vdd logic | clear of the ripple-reduction loop's integrator, from chop_clock |
 | rrl_fast | input | vdd logic | fast window of the ripple-reduction loop, from chop_clock |
+| input_ph1, input_ph2 | input | vdd logic | input chopper's phases from chop_clock |
+| input_join | input | vdd logic | join of the input plates from chop_clock |
+| demod_ph1, demod_ph2 | input | vdd logic | demodulator's phases from chop_clock |
 
 | chop_clock pin | Direction | Use |
 |---|---|---|
@@ -59,9 +66,14 @@ The transfer is outp − outn = +20 (inp − inn). The inp pin is the rail-side 
 | settle | output | high in reset and for the first 64 clocks after rst_n is released |
 | track | output | ADC track window, high for counts 23 to 30 and 55 to 62 while chopping, low in reset and settle |
 | rrl_clear | output | high in reset and until the first settle sequence after rst_n ends |
-| rrl_fast | output | high in reset and for the first 8 chopping periods after settle falls, then low until the next reset |
+| rrl_fast | output | high in reset and for the first 6 chopping periods after settle falls, then low until the next reset |
+| input_ph1, input_ph2 | output | as ph1 and ph2, but both low from the dead clock after settle falls until rrl_fast has fallen |
+| input_join | output | high from the first ph1 after settle falls until rrl_fast falls, one clock apart from the input phases on either side |
+| demod_ph1, demod_ph2 | output | as ph1 and ph2, but both low for the two chopping periods after rrl_fast falls |
 
-The ripple-reduction loop's integrator is cleared only while rrl_clear is high, which follows rst_n alone. It integrates fast while rrl_fast is high, so the loop converges within the first 8 chopping periods after reset, and about 170 times slower afterwards, so that a signal step leaves it almost undisturbed. Every assertion of rst_n clears it and opens the fast window again.
+The ripple-reduction loop's integrator is cleared only while rrl_clear is high, which follows rst_n alone. It integrates fast while rrl_fast is high, so the loop converges within the first 6 chopping periods after reset, and much slower afterwards, so that a signal step leaves it almost undisturbed. Every assertion of rst_n clears it and opens the fast window again.
+
+The input chopper is open while rrl_fast is high, with both of its phases low, and plate_join joins the two Cin input plates, so the loop converges on the amplifier's own offset whatever the taps carry, and the output reads zero. A signal that moves during the fast window would otherwise reach the integrator as the curvature of the sense current and stay frozen in it when rrl_fast falls. The taps drive no current while the plates are joined, because the input chopper is open, and input_join is one clock apart from the input phases on either side. The input chopper closes 24.1 us after settle falls and the output steps to the input. The demodulator stays in its dead state for the two periods after that, with the sense plates joined, so that the loop does not take the step's sense charge for an offset. The samples of the first 10 chopping periods after settle falls (40 us) must be discarded.
 
 While settle is high, both phases are high. The choppers then join their pairs of nodes and the reset switches hold the virtual grounds at vcmi, so every capacitor starts with no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, both are then low for one clock, and ph1 rises on the next clock. The chopper phases reach the amplifier through sky130_fd_sc_hd__buf_2 cells in every testbench, which stand for the output cells of the routed divider.
 
