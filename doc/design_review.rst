@@ -332,8 +332,9 @@ Review of the ripple-reduction loop as built
      - With 8 fast periods the input arrives 32 us after settle falls, and at ss_hot a full-scale
        input is still moving when the rows' windows open at 40 us.
      - serious
-     - The fast window is 6 periods with the fast integrating capacitors at 33 fF, so the input
-       arrives 24.1 us after settle falls, four periods before the windows.
+     - The fast window is 6 periods, so the input arrives 24.1 us after settle falls, four periods
+       before the windows. The fast integrating capacitors stay at 47 fF, since the loop no longer
+       sees the input's step in the window and converges within it, while 33 fF made it ring.
      - ``startup.rrl_converge_us`` and ``startup.chopping_ripple_settled_mv`` with 40 mV held
        through reset at tt and ss_hot (rows rrl_converge_full_scale, rrl_ripple_full_scale);
        ``startup.rrl_ratio`` at the four corners.

@@ -34,6 +34,8 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The demodulator was tried on the output side, switching the sense capacitors' outer plates between outp and outn with their inner plates fixed on the virtual grounds. The charge at each edge, the sense capacitance times the output at that instant, then cancels the ripple's sense charge over every period, and the loop did nothing (9 to 53 mVpp over 8 samples at tt). It is back on the inner side.
 - Transistor tails of the injector, in weak inversion at 3.5 uA, raised the input noise at 250 kHz at tt with nominal devices from 15.88 to 17.36 nV/rtHz, 5.2 nV/rtHz from each tail. Resistor tails of about 80 kOhm give 16.00 nV/rtHz, and the range still reads 3.4 to 5.2 uA over the four corners.
 - In the start-up bench the loop did not work at all (86 mVpp of ripple to the end with 0.5 uA planted between the first stage's outputs). The supply ramp coupled the outputs' rise through the sense capacitors and left the virtual grounds at 1.65 V, where the pseudo-resistors need milliseconds to return them and the integrator's pair is off. The clear now also ties both virtual grounds to vcmi, and the ripple is within 5 mVpp 16 us after settle falls.
+- With the fast window shortened to 6 periods, fast integrating capacitors of w 3.9 l 3.9 (about 33 fF, a 1.4 times faster rate) made the loop ring after the power-up reset at tt with 0.5 uA planted between the first stage's outputs: the half-period amplitude went from 25.9 mV through zero to −3.3 mV and was still −0.7 mV when rrl_fast fell, no ratio was printed, and 3.0 mVpp of chopping ripple was left at the end of the run. The integrator's pair has about 1.6 pF of gate capacitance at its virtual grounds, so a smaller feedback capacitor makes it slower against the loop. With the input chopper open in the fast window the input's step no longer disturbs the loop there, and the capacitors of w 4.7 l 4.7 (47 fF) converge within the 6 periods to −0.3 mV, so they are kept.
+- A ±40 mV sine at 39 kHz running through the release of rst_n left single samples with a SINAD of 47.2 dB at tt, because the fast integrator followed the sine's curvature in the sense current and froze it when rrl_fast fell. With the input chopper open and the plates joined in the fast window it read 58.1 dB at tt (`signoff sim` of the sine_reset bench, nominal devices). What was left alternated between ph1 and ph2 by 0.68 mV and decayed with the slow rate's time constant of about 0.7 ms, so it came from the output's step when the input chopper closed, which the slow integrator took as an offset. The divider now holds the demodulator in its dead state, with the sense plates joined, for the two periods after rrl_fast falls, and the same run reads 72.6 dB with 0.12 mV of alternation.
 
 ## bias
 
@@ -51,6 +53,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The logic testbench first printed its figures as `logic.failures = N`, and signoff read no figure from it, because a command bench's figures are printed under their own names and signoff adds the bench's name. The benches print `failures = N`, `checked = N` and `unknowns = N`.
 - The start-up post first took the ripple-reduction loop's convergence from the plain ripple of each half period. With 20 mV held at the taps that includes the chopper-edge transient, alike in both phases, which at ss_cold alone is about 4 mVpp, so the ripple never stayed within 5 mVpp there (sign-off run of the main configuration on the working tree). The post now reads the chopping ripple, the part that changes sign from ph1 to ph2. Its ratios first came from the step of the half-period means from two periods after release, and with 0.5 uA planted the amplitude fell under 1 mV within two or three half periods, so no run printed three. With 1 uA planted the ratios read up to 1.47 and the chopping ripple at ff_hot stayed near 5 mVpp after the fast window, because the integrator's finite gain (about 110) leaves an input offset in proportion to the correction it holds, so the loop converges to a level rather than to zero. The ratios now start in the second period after release, take each half period's mean against both neighbours, which also drops a linear drift of the main loop's settling, and are read against the mean of the last two amplitudes of the fast window, with 0.5 uA planted.
 - The full-scale sine's SINAD at ss_cold fell to 62.9 dB for the means of each period's two samples and 58.2 dB for the single samples (`make sinad` on commit 11cf230). The residual against a fitted sine was within 0.17 mV in every period but the first three, which held up to 3.8 mV: the sinad post's window started 20 us after settle falls, inside the ripple-reduction loop's fast window of 32 us, where the loop still follows the signal and then switches to its slow capacitors. The window now starts 40 us after settle falls, as the offset rows' does, and the record is 20 us longer, which gives 81.2 dB for the means and 60.3 dB for the single samples (`make sinad` on commit 70807ec). The single samples still carry ±0.54 mV of chopping ripple there, which is not fixed.
+- With the input chopper open in the fast window the start-up post printed no rrl_ratio at tt with 0.5 uA planted. It read the ratios from the second period after release, to leave out the input's step at release, and the loop, no longer disturbed by that step, had brought the amplitude under the 1 mV floor of the reading after two more half periods. The ratios are now read from the first period after release, where the output no longer steps, and read 0.57 and 0.45 at tt.
 
 ## layout
 
