@@ -34,6 +34,11 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The demodulator was tried on the output side, switching the sense capacitors' outer plates between outp and outn with their inner plates fixed on the virtual grounds. The charge at each edge, the sense capacitance times the output at that instant, then cancels the ripple's sense charge over every period, and the loop did nothing (9 to 53 mVpp over 8 samples at tt). It is back on the inner side.
 - Transistor tails of the injector, in weak inversion at 3.5 uA, raised the input noise at 250 kHz at tt with nominal devices from 15.88 to 17.36 nV/rtHz, 5.2 nV/rtHz from each tail. Resistor tails of about 80 kOhm give 16.00 nV/rtHz, and the range still reads 3.4 to 5.2 uA over the four corners.
 - In the start-up bench the loop did not work at all (86 mVpp of ripple to the end with 0.5 uA planted between the first stage's outputs). The supply ramp coupled the outputs' rise through the sense capacitors and left the virtual grounds at 1.65 V, where the pseudo-resistors need milliseconds to return them and the integrator's pair is off. The clear now also ties both virtual grounds to vcmi, and the ripple is within 5 mVpp 16 us after settle falls.
+- The two track-end samples of a period, ph1 against ph2 and averaged over the periods of a window, differed by up to 1.46 mV at tt before the 20 mV step and by up to 1.49 mV after it (step bench, 8 samples, main at 11f83e6). With the integrator pair's and loads' threshold mismatch scaled to zero in a scratch copy (through the kit's mult parameter), the same 8 runs read at most 0.94 mV before the step, so the integrator's input offset is the larger part of that floor and its finite gain and the demodulator's switches leave the rest.
+- The 3.6 MOhm resistors that sense the integrator's output common mode hold its gain near 110, so they were replaced by a CMFB amplifier (two lvt pairs comparing each output with a replica of the loads' gate, driving small trim loads) and lvt cascodes over loads of w 16 l 8. The gain rose to 340 at tt and 243 at ss_hot (rrl_range bench), but the two samples of a period then differed by up to 2.14 mV at tt before the step (8 samples, with the 6-period window). The loads, shortened to fit under the cascodes, had 80 uS of gm against the pair's 60 uS, so their mismatch raised the integrator's offset by more than the gain lowered the finite-gain term. The resistors are kept.
+- The same CMFB amplifier without the cascodes, over the w 16 l 20 loads, gave a gain of 150 to 174 over the four corners and up to 2.07 mV over the first 5 samples at tt, against 1.58 mV for the resistor-sensed integrator with the same fast window. More gain alone does not lower the floor, since the integrator's offset (0.79 mV spread) is still pumped at every edge. The resistors are kept.
+- Gm3 was chopped in phase with the demodulator in a scratch copy. Its gates sat on the sense plates, since the demodulator and an input chopper in phase with it are the identity, and eight switches, all closed in the dead clock, moved its drains between the outputs. The two samples of a period differed by 8.1 and 37.5 mV at tt (samples 1 and 2), and the input offset of the period averages moved from 0.8 and −4.9 uV to 38.7 and −16.7 uV. The drains swing by the whole integrator output at every edge and reach the virtual grounds through the pair's gate-drain overlap (about 8 fF against 14 fF of sense capacitance), and the 1 pF gates must follow the finite-gain error each half period. The virtual grounds also step by Gm3's offset from one phase to the next, so the integrator output carries a square of twice that offset in phase with the output chopper, and the injector turns it into an input offset of gm4 over gm1 times the offset. A chopped Gm3 would need its output chopper at low-swing cascode nodes, a gain of some thousands with small gates, and an injector that does not see that square. It is not kept.
+- After the 20 mV step the two samples of a period differ by 0.64 mV at tt with nominal devices. The step moves the output mostly within one half period, and the charge it leaves on the slow capacitors returns as a chopping ripple. Slow capacitors of w 89 l 89, twice the area, halve it to 0.35 mV (`signoff sim` of the step bench at tt, nominal devices, scratch copy). They are not adopted while the floor under mismatch stays above 1 mV.
 - With the fast window shortened to 6 periods, fast integrating capacitors of w 3.9 l 3.9 (about 33 fF, a 1.4 times faster rate) made the loop ring after the power-up reset at tt with 0.5 uA planted between the first stage's outputs: the half-period amplitude went from 25.9 mV through zero to −3.3 mV and was still −0.7 mV when rrl_fast fell, no ratio was printed, and 3.0 mVpp of chopping ripple was left at the end of the run. The integrator's pair has about 1.6 pF of gate capacitance at its virtual grounds, so a smaller feedback capacitor makes it slower against the loop. With the input chopper open in the fast window the input's step no longer disturbs the loop there, and the capacitors of w 4.7 l 4.7 (47 fF) converge within the 6 periods to −0.3 mV, so they are kept.
 - A ±40 mV sine at 39 kHz running through the release of rst_n left single samples with a SINAD of 47.2 dB at tt, because the fast integrator followed the sine's curvature in the sense current and froze it when rrl_fast fell. With the input chopper open and the plates joined in the fast window it read 58.1 dB at tt (`signoff sim` of the sine_reset bench, nominal devices). What was left alternated between ph1 and ph2 by 0.68 mV and decayed with the slow rate's time constant of about 0.7 ms, so it came from the output's step when the input chopper closed, which the slow integrator took as an offset. The divider now holds the demodulator in its dead state, with the sense plates joined, for the two periods after rrl_fast falls, and the same run reads 72.6 dB with 0.12 mV of alternation.
 
