@@ -350,5 +350,6 @@ Review of the ripple-reduction loop as built
        pumps charge at every chopper edge, so the two track-end samples of a period differ by up
        to 1.85 mV under mismatch.
      - serious
-     - See the integrator's entry in the datasheet's ripple-reduction loop section.
+     - Not fixed. Three attempts on the integrator are recorded (Design failures, ripple_loop),
+       and the row is printed in signoff/pending.
      - ``step.sample_difference_mv`` (at most 0.5 mV, 8 samples, four corners).

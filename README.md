@@ -120,7 +120,7 @@ The ADC reads the amplifier at the falling edges of chop_clock's track output. T
 | SINAD of the single samples, same run | | 60.3 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
 
-Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. The loop converged while the sine was moving, which can leave such a ripple for its slow rate to remove over some 1.6 ms (400 half periods), beyond the record; no run has separated that cause. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
+Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. That run predates the open input chopper of the fast window, and the loop had converged while the sine was moving, which froze that ripple in for the slow rate to remove, as the sine through reset shows. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ### Ripple-reduction loop
 
@@ -143,9 +143,29 @@ Rows of the loop in the CI run on 11cf230, 8 samples at each corner where the ro
 | rrl_range, the injector's correction at each end of the integrator's swing | at least 2 uA | 4.58 | 3.73 | 3.37 | 5.25 | met |
 | rrl_noise_*, input noise at 250 kHz against the figure before the loop (16.05, 15.41, 19.74 and 19.19 nV/rtHz) | at most 5% more | 16.33 | 15.60 | 20.13 | 19.69 | met |
 
+Since the input chopper is open in the fast window, the start-up bench's 20 mV reaches the output only when the input chopper closes, 24.1 us after settle falls. In `signoff sim` of the start-up bench on dc54c3b's circuit the start-up time (the locked startup row, at most 100 us) reads 37.26 us at every corner against 13.26 us in the CI run on 11cf230, rrl_converge reads 28.13 us at every corner, and rrl_ratio reads 0.45 to 0.57 at tt, 0.48 to 0.66 at ss_cold, 0.37 to 0.63 at ss_hot and 0.28 to 0.49 at ff_hot, now from the first period after release.
+
 The step bench also prints chopping_ripple_after_mv, the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of each period after the step. It reads 0.07 to 1.88 mVpp over the 8 samples at the four corners, so what rrl_ripple_after and rrl_sample_error miss is the chopper-edge transient, alike in both phases and in proportion to the output: the dip after each edge, which the main loop recovers with its time constant of about 0.8 us, and the ADC's kickback at each track start. Three attempts on that transient are recorded (Design failures, ota). The next step of the plan, a faster main loop, shortens both. The period average, which rrl_sample_error compares each sample with, also holds the feedback chopper's reconnection spikes, in which the output falls most of the way to zero for a few ns, and which pull the average about 3 mV below the samples at 0.4 V of output.
 
 The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integrator draws 16 uA and its gate level 1 uA, while the injector takes its tail current out of the first-stage loads, whose drivers follow them and draw less. The gain of the period averages fell from 20.143 to 19.922 at tt, since the clamp removed the transient that had raised it (20.133 without the clamp and 19.923 with it, in `signoff sim` of the step bench at tt with nominal devices). In the crossings a reversal of the taps from +40 to −40 mV reads a gain of 19.81 at ss_hot and 19.89 at ff, 1.62 V, 105 C, resistors low, and leaves 10.1 and 7.26 mVpp of ripple from 20 us later, of which the chopping ripple is 1.04 and 0.78 mVpp; the transient above at twice the output accounts for the rest.
+
+### Single samples through reset
+
+A load current is always present, and moving, when a user resets the amplifier. While rrl_fast is high the input chopper is therefore open and plate_join joins the two Cin input plates, so the loop converges on the amplifier's own offset and the output reads zero, and the output and feedback choppers keep chopping so the loop sees its normal operating point. Both input phases are low whenever the plates are joined, with one clock of break on either side, because joining the plates through the input chopper itself would drive the taps' current through the gates and leave their mismatch as a new offset. When the input chopper closes, 24.1 us after settle falls, the output steps to the input, and the demodulator is held in its dead state with its sense plates joined for two more periods, until that step has settled. Otherwise the step's sense charge would stay on the slow integrating capacitors as a false offset and leave a chopping ripple that decays over about 0.7 ms. The fast window is 6 periods, so the input arrives four periods before the rows' windows open 40 us after settle falls.
+
+Rows of the single samples, from `signoff sim` of each bench (no CI run has read them yet). The sine through reset at tt ran on commit 24bcf49 and at the other corners on 1cec633 with fast integrating capacitors of 33 fF in place of the 47 fF kept, which the sine's nominal devices leave with no offset to converge on. The start-up rows ran on dc54c3b's circuit, and the sample difference on 11f83e6 (tt, 8 samples, before plate_join) and a0fda2d (ss_cold, samples 1 and 2).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| sine_reset_sinad, single track-end samples of a ±40 mV sine at 39.06 kHz running through the release of rst_n, 128 periods from 40 us after settle falls, nominal devices | at least 66 dB | 72.57 | 71.87 | 69.30 | 70.55 | met |
+| the same runs' period means (sine_reset.sinad_db, printed), dB | | 92.58 | 82.45 | 73.27 | 87.41 | |
+| the same runs' alternation between ph1 and ph2 (sine_reset.alternation_mv, printed), mV | | 0.120 | 0.126 | 0.096 | 0.156 | |
+| the same runs' gain of the single samples at the tone (sine_reset.gain_single, printed) | | 19.773 | 19.674 | 19.509 | 19.796 | |
+| rrl_sample_difference, ph1 minus ph2 sample averaged over the two periods before the step and over the settled periods after it, mismatch | at most 0.5 mV | 1.49 (8 samples) | 4.81 (2 samples) | not run | not run | missed, printed in signoff/pending |
+| rrl_converge_full_scale, the start-up bench with 40 mV held through reset | at most 40 us | 28.13 | | 32.13 | | met |
+| rrl_ripple_full_scale, the chopping ripple of the last two periods of the same runs | at most 5 mVpp | 0.25 | | 0.05 | | met |
+
+The same sine through reset read 47.2 dB at tt before the input chopper was opened in the fast window, and 58.1 dB with it opened but without the demodulator's hold (`signoff sim` of the sine_reset bench at tt, Design failures, ripple_loop). Under mismatch the single samples of a period differ by the sample difference above, which the sine bench, run with nominal devices, does not see. A difference d between the two samples is a tone at half the sample rate of d/2, which caps a full-scale sine's single-sample SINAD at about 20 log10(566 mV / (d/2)), so 1.49 mV at tt gives 57.6 dB and 4.81 mV at ss_cold 47.4 dB. The means of a period's two samples cancel it, and the datasheet gives both. The sample difference is set by the integrator's input offset and finite gain, and after the step also by the step's own sense charge on the slow integrating capacitors (0.64 mV at tt with nominal devices). Three attempts at it are recorded (Design failures, ripple_loop), and the row stays in signoff/pending.
 
 ### Model
 
@@ -263,7 +283,7 @@ The sinad bench drives a sine of 40.5 mV peak at the taps, 15 cycles in 128 chop
 
 The sine_reset bench drives a sine of 40 mV peak at the taps, 20 cycles in 128 chopping periods (39.06 kHz), from t = 0, so the signal is already moving when rst_n is released and through the ripple-reduction loop's fast window. Its post reads the same 128 periods from 40 us after settle falls, and the record ends 0.3 us after the last of them (557.5 us). sinad_single_db is the SINAD of the 256 single track-end samples and sinad_db that of the means of each period's two samples, with DC left out. gain_single is the tone's amplitude in the single samples over its amplitude in the tap voltage read at the same track ends, negative if inverted, and tap_peak_mv is the latter. alternation_mv is half the mean of the ph1 sample less the ph2 sample of each period, which is the signed amplitude of the single samples' component at half their rate, since a coherent tone adds nothing there.
 
-The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all six outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
+The logic testbench runs chop_clock for 4096 clocks of 62.5 ns beside a reference model that counts clocks from the release of rst_n and looks each output up in a table of the chopping period. Resets are asserted at random clocks and at random points within a clock, from a fixed seed, in settle, in the release sequence and in chopping. At every clock it compares all eleven outputs with the model, and checks that ph1 and ph2 are never high together in chopping, that each phase edge has exactly one clock with both low, the two clocks of the reset synchronizer, the release sequence and the track window. It also checks that input_join is never high with an input phase, that the input plates never float for more than the one clock of break on either side of the join, that input_join rises with ph1 and falls with rrl_fast, and that the demodulator's phases are low for exactly two periods after rrl_fast falls and follow ph1 and ph2 elsewhere. The reset test counts the outputs that are X or Z at any clock edge after rst_n is first asserted.
 
 The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads, repairing at the slow and fast corners (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns, and builds its clock tree with the repair moved after the tree (flow/chop_clock/post_cts.tcl). Every run's output stays under the bench's run folder. OpenRCX then extracts the routed design with the kit's maximum and minimum rules, and OpenSTA times it at each Liberty corner alone with a derate of 0.95 early and 1.05 late. The constraints (flow/chop_clock/chop_clock.sdc) give the 16 MHz clock 0.25 ns of uncertainty, bound the asynchronous rst_n by a 10 ns maximum delay, and budget 12.5 ns and 10 fF for the outputs, which drive sky130_fd_sc_hd__buf_2 cells. The two Liberty corners lie outside the IP's 1.62 V and 0 C, on the pessimistic side. In the flow bench of the CI run on 11cf230 the least setup slack is that of the rst_n bound (9.989 ns at the fast corner) and the least hold slack 0.178 ns at the fast corner. In a `signoff sim` of the flow bench on the same RTL (the working tree of 6377b49) the outputs keep 47.4 ns (rrl_fast) and the recovery of the registers from the synchronized reset 59.6 ns at the slow corner, and the least hold path runs from rrl_fast to the first bit of its period counter: it is met, though under the 0.2 ns margin to which the flow repairs. The routed divider has 113 cells and 1,116 um2 of cell area, against 76 cells and 719 um2 before the ripple-reduction loop's outputs were added. The stock flow's `make lvs` fails as installed, so the flow stops at the final GDS and no LVS of the divider is run.
 
@@ -298,11 +318,13 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 | Fault | Slip | Kind | Caught by, in the CI run on 11cf230 |
 |---|---|---|---|
 | tests/faults/feedback_phases_swapped.patch | the feedback chopper's phases swapped | circuit | function_tt, 0.053 V/V |
-| tests/faults/demodulator_phases_swapped.patch | the ripple-reduction loop's phases swapped at its instance, so the demodulator runs in antiphase | circuit | rrl_converge, 140.9 us at the four corners with 0.5 uA planted (the whole record after release) |
+| tests/faults/demodulator_phases_swapped.patch | the demodulator's phases swapped at the ripple-reduction loop's instance, so it runs in antiphase | circuit | rrl_converge, 140.9 us at the four corners with 0.5 uA planted (the whole record after release) |
 | tests/faults/first_stage_loads_short.patch | the first-stage loads written with l 1.13 in place of 11.3 | circuit, a figure of the model | model_noise, 33.05 to 38.65 nV/rtHz at the four corners |
 | tests/faults/cap_array_n_straps_shifted.patch | the top row of Cin_n units left unconnected | layout | LVS in signoff/cap_array.toml |
 | tests/faults/ph2_dead_time_removed.patch | ph2 rising on the clock on which ph1 falls | logic | logic_failures, 238 |
 | tests/faults/track_not_reset.patch | track left out of the reset | logic | logic_reset_unknowns, 12 |
+| tests/faults/join_break_removed.patch | input_join rising on the clock on which the input phases fall, so the break clock is gone | logic | logic_failures, 50 (`signoff sim` of the logic bench on a patched copy of a0fda2d) |
+| tests/faults/plate_join_gates_swapped.patch | plate_join's two gate lines exchanged, so the input plates are joined outside the fast window | circuit | function_tt, 18.438 V/V (`signoff sim` of the step bench at tt on a patched copy of a0fda2d) |
 
 ## Layout
 

@@ -275,9 +275,20 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` wri
 
 ### Sampling and averaging
 
-The ADC must track while track is high and hold at its falling edge. track rises twice in every chopping period, once in ph1 and once in ph2, at the same place in each phase, so the ADC takes two samples a period (500 kS/s). Each sample is held one clock before its phase falls and 1.875 us after the chopper edge, which leaves 500 ns for the kickback of the sampling capacitor to settle (within 0.11 mV 450 ns after track rises, in the tt record of the CI run on 11cf230). The ripple-reduction loop removes most of the triangular chopping ripple, so single samples can be used: at zero input a single sample lies at most 1.0 mV from its period average over 8 samples at each corner and three common modes, against 25.2 mV before the loop, and around a 20 mV step at most 3.9 mV at tt and 5.2 mV at ss_hot, where most of it is the chopper-edge transient below. The loop converges in the first 8 chopping periods after each reset, so the samples of the first 40 us after settle falls should be discarded. Averaging the two samples of each period cancels what is left of the chopping ripple.
+The ADC must track while track is high and hold at its falling edge. track rises twice in every chopping period, once in ph1 and once in ph2, at the same place in each phase, so the ADC takes two samples a period (500 kS/s). Each sample is held one clock before its phase falls and 1.875 us after the chopper edge, which leaves 500 ns for the kickback of the sampling capacitor to settle (within 0.11 mV 450 ns after track rises, in the tt record of the CI run on 11cf230). The ripple-reduction loop removes most of the triangular chopping ripple, so single samples can be used. At zero input a single sample lies at most 1.0 mV from its period average over 8 samples at each corner and three common modes (CI run on 11cf230), against 25.2 mV before the loop. The samples of the first 10 chopping periods after settle falls (40 us, while the loop converges with the input chopper open and the output steps to the input) must be discarded.
 
-The chopper-edge transient has the same sign in both phases, so it stays in the mean as a small gain error of the samples. The `adc_gain` and `adc_offset` rows in the table above judge the mean of the two samples of each period. With a full-scale sine at ss_cold, the means of the sample pairs give a SINAD of 81.2 dB and the single samples 60.3 dB (`make sinad` on commit 70807ec, a 29.3 kHz sine of 40.5 mV peak at the taps from 40 us after settle falls, nominal devices), against 77.3 and 75.1 dB before the ripple-reduction loop and the first stage's clamp (`make sinad` on commit e1414f1), and the largest single sample is 0.80 V. The single samples lose to a chopping ripple of ±0.54 mV with nominal devices. The loop converged while the sine was moving, which can leave such a ripple for its slow rate to remove over some 1.6 ms; no run has separated that cause. The ADC's input range must therefore hold ±0.9 V differential at the hold instant.
+| Single samples, `signoff sim` of each bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| SINAD of the single samples, ±40 mV sine at 39.06 kHz through reset, nominal devices, dB | 72.57 | 71.87 | 69.30 | 70.55 |
+| SINAD of the means of each period's two samples, same runs, dB | 92.58 | 82.45 | 73.27 | 87.41 |
+| ph1 against ph2 sample difference, worst of the mismatch samples run, step bench, mV | 1.49 (8 samples) | 4.81 (2 samples) | not run | not run |
+| SINAD cap of single samples that this difference sets for a full-scale sine, dB | 57.6 | 47.4 | | |
+
+The sine through reset ran on commit 24bcf49 at tt and on 1cec633 at the other corners, there with fast integrating capacitors of 33 fF in place of the 47 fF kept, and the sample difference on 11f83e6 at tt and on a0fda2d at ss_cold.
+
+A difference d between the two samples of a period is a tone at half the sample rate of amplitude d/2, so under mismatch the single samples of a full-scale sine read at most about 20 log10(566 mV / (d/2)). The mean of a period's two samples cancels that tone and the chopping ripple with it, and keeps the distortion and the chopper-edge transient below.
+
+The chopper-edge transient has the same sign in both phases, so it stays in the mean as a small gain error of the samples. The `adc_gain` and `adc_offset` rows in the table above judge the mean of the two samples of each period. With a full-scale sine at ss_cold, the means of the sample pairs give a SINAD of 81.2 dB and the single samples 60.3 dB (`make sinad` on commit 70807ec, a 29.3 kHz sine of 40.5 mV peak at the taps from 40 us after settle falls, nominal devices), against 77.3 and 75.1 dB before the ripple-reduction loop and the first stage's clamp (`make sinad` on commit e1414f1), and the largest single sample is 0.80 V. The single samples lose to a chopping ripple of ±0.54 mV with nominal devices. That run predates the open input chopper of the fast window, and the loop had converged while the sine was moving, which froze that ripple in for the slow rate to remove, as the sine through reset shows. The ADC's input range must therefore hold ±0.9 V differential at the hold instant.
 
 ### Reset and rail moves
 
