@@ -81,6 +81,17 @@ module chop_clock_tb;
             $display("FAIL at %0t ps, clock %0d after release: %s", $time, since_release, what);
     endtask
 
+    // a pair of phases that is low in its window and follows ph1 and ph2 outside it
+    task automatic check_gated_phases(input string name, input logic first, input logic second,
+                                      input bit in_window, input string window);
+        if (in_window) begin
+            if ({first, second} !== 2'b00)
+                fail($sformatf("%s = %b %b in %s", name, first, second, window));
+        end else if ({first, second} !== {ph1, ph2}) begin
+            fail($sformatf("%s = %b %b against ph1 ph2 = %b %b outside %s", name, first, second, ph1, ph2, window));
+        end
+    endtask
+
     function automatic int draw(input int low, input int high);
         return low + ($unsigned($random(seed)) % (high - low + 1));
     endfunction
@@ -253,26 +264,16 @@ module chop_clock_tb;
                 late_period_ends++;
 
             // input chopper and the join of its plates
-            if (since_release > SETTLE_END && since_release <= FAST_END) begin
-                if ({input_ph1, input_ph2} !== 2'b00)
-                    fail($sformatf("input_ph1 input_ph2 = %b %b in the fast window", input_ph1, input_ph2));
-            end else if ({input_ph1, input_ph2} !== {ph1, ph2}) begin
-                fail($sformatf("input_ph1 input_ph2 = %b %b against ph1 ph2 = %b %b outside the fast window",
-                               input_ph1, input_ph2, ph1, ph2));
-            end
+            check_gated_phases("input_ph1 input_ph2", input_ph1, input_ph2,
+                               since_release > SETTLE_END && since_release <= FAST_END, "the fast window");
             if (input_join !== (since_release >= FIRST_RISE && since_release < FAST_END))
                 fail($sformatf("input_join %b %0d clocks after release", input_join, since_release));
             if (input_join && (input_ph1 || input_ph2))
                 fail("input_join high together with an input phase");
 
             // demodulator held after the fast window
-            if (since_release > FAST_END && since_release <= HOLD_END) begin
-                if ({demod_ph1, demod_ph2} !== 2'b00)
-                    fail($sformatf("demod_ph1 demod_ph2 = %b %b in the demodulator's hold", demod_ph1, demod_ph2));
-            end else if ({demod_ph1, demod_ph2} !== {ph1, ph2}) begin
-                fail($sformatf("demod_ph1 demod_ph2 = %b %b against ph1 ph2 = %b %b outside the hold",
-                               demod_ph1, demod_ph2, ph1, ph2));
-            end
+            check_gated_phases("demod_ph1 demod_ph2", demod_ph1, demod_ph2,
+                               since_release > FAST_END && since_release <= HOLD_END, "the demodulator's hold");
             if (since_release == HOLD_END + 1) begin
                 if (!(demod_ph1 && ph1 && !last_demod_ph1))
                     fail("demod_ph1 did not rise with ph1 at the end of the hold");
