@@ -153,7 +153,7 @@ The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integ
 
 A load current is always present, and moving, when a user resets the amplifier. While rrl_fast is high the input chopper is therefore open and plate_join joins the two Cin input plates, so the loop converges on the amplifier's own offset and the output reads zero, and the output and feedback choppers keep chopping so the loop sees its normal operating point. Both input phases are low whenever the plates are joined, with one clock of break on either side, because joining the plates through the input chopper itself would drive the taps' current through the gates and leave their mismatch as a new offset. When the input chopper closes, 24.1 us after settle falls, the output steps to the input, and the demodulator is held in its dead state with its sense plates joined for two more periods, until that step has settled. Otherwise the step's sense charge would stay on the slow integrating capacitors as a false offset and leave a chopping ripple that decays over about 0.7 ms. The fast window is 6 periods, so the input arrives four periods before the rows' windows open 40 us after settle falls.
 
-Rows of the single samples, from `signoff sim` of each bench (no CI run has read them yet). The sine through reset at tt ran on commit 24bcf49 and at the other corners on 1cec633 with fast integrating capacitors of 33 fF in place of the 47 fF kept, which the sine's nominal devices leave with no offset to converge on. The start-up rows ran on dc54c3b's circuit, and the sample difference on 11f83e6 (tt, 8 samples, before plate_join) and a0fda2d (ss_cold, samples 1 and 2).
+Rows of the single samples, from `signoff sim` of each bench with the chopper, input_pair and cap_array extracted and the other cells simulated from their schematics (no CI run has read them yet). The sine through reset at tt ran on commit 24bcf49 and at the other corners on 1cec633 with fast integrating capacitors of 33 fF in place of the 47 fF kept, which the sine's nominal devices leave with no offset to converge on. The start-up rows ran on dc54c3b's circuit, and the sample difference on 11f83e6 (tt, 8 samples, before plate_join) and a0fda2d (ss_cold, samples 1 and 2).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|

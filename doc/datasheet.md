@@ -277,7 +277,7 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` wri
 
 The ADC must track while track is high and hold at its falling edge. track rises twice in every chopping period, once in ph1 and once in ph2, at the same place in each phase, so the ADC takes two samples a period (500 kS/s). Each sample is held one clock before its phase falls and 1.875 us after the chopper edge, which leaves 500 ns for the kickback of the sampling capacitor to settle (within 0.11 mV 450 ns after track rises, in the tt record of the CI run on 11cf230). The ripple-reduction loop removes most of the triangular chopping ripple, so single samples can be used. At zero input a single sample lies at most 1.0 mV from its period average over 8 samples at each corner and three common modes (CI run on 11cf230), against 25.2 mV before the loop. The samples of the first 10 chopping periods after settle falls (40 us, while the loop converges with the input chopper open and the output steps to the input) must be discarded.
 
-| Single samples, `signoff sim` of each bench | tt | ss_cold | ss_hot | ff_hot |
+| Single samples, `signoff sim` of each bench, three drawn cells extracted | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | SINAD of the single samples, ±40 mV sine at 39.06 kHz through reset, nominal devices, dB | 72.57 | 71.87 | 69.30 | 70.55 |
 | SINAD of the means of each period's two samples, same runs, dB | 92.58 | 82.45 | 73.27 | 87.41 |
