@@ -1,10 +1,11 @@
-meiro-chop residual offset at 0.6, 0.9 and 1.2 V common mode, each run closed by a 20 mV step
+meiro-chop residual offset at 0.6 and 1.2 V common mode, each run closed by a 20 mV step
 
 .include benches/environment.spice
 .include benches/clock.spice
 .include circuits/meiro_chop.spice
 
 * inputs shorted through the idle shunt until the closing step
+* 0.9 v is the step bench, whose transient is this one with a longer record
 * the closing step is read over the two periods that start 7 us after it, past the slowest settling
 .param vcm=0.9 vstep=20m tstep=54.2u tend=70u
 
@@ -38,7 +39,7 @@ xadc_n outn track vref vdd 0 adc_input
 set wr_singlescale
 set wr_vecnames
 save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd)
-foreach level 0.6 0.9 1.2
+foreach level 0.6 1.2
   alterparam vcm = $level
   reset
   run
@@ -47,9 +48,6 @@ foreach level 0.6 0.9 1.2
   let idd = i(vidd)
   if $level = 0.6
     wrdata offset_0p6.dat vtap vout ph1 settle track idd
-  end
-  if $level = 0.9
-    wrdata offset_0p9.dat vtap vout ph1 settle track idd
   end
   if $level = 1.2
     wrdata offset_1p2.dat vtap vout ph1 settle track idd

@@ -4,7 +4,8 @@ import numpy as np
 
 import measure
 
-RUNS = (("0p6", 0.6), ("0p9", 0.9), ("1p2", 1.2))
+# the step bench reads 0.9 V from the same transient before its step
+RUNS = (("0p6", 0.6), ("1p2", 1.2))
 NOMINAL_GAIN = 20.0
 
 # input offsets of the period average and of the adc samples, the worst sample's distance from its period average,
@@ -12,16 +13,9 @@ NOMINAL_GAIN = 20.0
 Offset = namedtuple("Offset", "averaged sampled deviation tap_step")
 
 
-def offset(name):
-    record = measure.read_record(measure.record_path(f"offset_{name}.dat"))
+def zero_input(record, release, periods, step):
+    """Offsets over the first two periods from 40 us after settle falls, which must end before the step."""
     time = record["time"]
-
-    release = measure.settle_release(time, record["settle"])
-    periods = measure.chop_periods(time, record["ph1"], release)
-    step = measure.Step(record, release, periods)
-    if abs(step.gain - NOMINAL_GAIN) > 0.02 * NOMINAL_GAIN:
-        raise measure.MeasureError(f"closing step gives a gain of {step.gain:.4g}, not 20 within 2%")
-
     window = periods[periods[:, 0] >= release + measure.RELEASE_DELAY][:2]
     if len(window) < 2 or window[-1, 1] > step.time:
         raise measure.MeasureError("no two whole periods between 40 us after settle and the step")
@@ -33,6 +27,18 @@ def offset(name):
 
     return Offset(measure.span_mean(time, record["vout"], window) / NOMINAL_GAIN,
                   float(np.mean(samples)) / NOMINAL_GAIN, float(deviation), step.tap_delta)
+
+
+def offset(name):
+    record = measure.read_record(measure.record_path(f"offset_{name}.dat"))
+    time = record["time"]
+
+    release = measure.settle_release(time, record["settle"])
+    periods = measure.chop_periods(time, record["ph1"], release)
+    step = measure.Step(record, release, periods)
+    if abs(step.gain - NOMINAL_GAIN) > 0.02 * NOMINAL_GAIN:
+        raise measure.MeasureError(f"closing step gives a gain of {step.gain:.4g}, not 20 within 2%")
+    return zero_input(record, release, periods, step)
 
 
 def main():

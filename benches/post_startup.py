@@ -7,6 +7,9 @@ import measure
 RATIO_FLOOR = 1e-3
 CONVERGED = 5e-3
 
+# a start-up slower than the 100 us row must still leave its two settled periods in the record
+RECORD_AFTER_RAMP = 110e-6
+
 
 def ramp_end(time, supply):
     """First time the supply is within 0.1% of its final value."""
@@ -51,6 +54,9 @@ def main():
     time = record["time"]
 
     ramped = ramp_end(time, record["vsup"])
+    if time[-1] - ramped < RECORD_AFTER_RAMP:
+        raise measure.MeasureError(
+            f"the record ends {(time[-1] - ramped) * 1e6:.1f} us after the supply ramp, under 110 us")
     release = measure.settle_release(time, record["settle"])
     periods = measure.chop_periods(time, record["ph1"], release)
     if len(periods) < 3:

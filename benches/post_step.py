@@ -1,9 +1,11 @@
 import numpy as np
 
 import measure
+import post_offset
 
 
 RIPPLE_AFTER = 20e-6
+ZERO_INPUT = 1e-6
 
 
 def main():
@@ -72,6 +74,14 @@ def main():
     measure.report("iin_n_na", measure.span_mean(time, record["iin_n"], step.final) * 1e9)
     measure.report("tap_step_mv", step.tap_delta * 1e3)
     measure.report("tap_step_error_pct", tap_error)
+
+    # input offset from the periods before the step, where the taps are shorted through the idle shunt, as the
+    # offset bench reads 0.6 and 1.2 v; a run that starts from a held input prints none
+    if abs(measure.span_mean(time, record["vset"], step.baseline)) < ZERO_INPUT:
+        zero = post_offset.zero_input(record, release, periods, step)
+        measure.report("vos_uv", abs(zero.averaged) * 1e6)
+        measure.report("adc_offset_uv", abs(zero.sampled) * 1e6)
+        measure.report("adc_deviation_mv", zero.deviation * 1e3)
 
 
 if __name__ == "__main__":

@@ -350,6 +350,8 @@ Review of the ripple-reduction loop as built
        pumps charge at every chopper edge, so the two track-end samples of a period differ by up
        to 1.85 mV under mismatch.
      - serious
-     - Not fixed. Three attempts on the integrator are recorded (Design failures, ripple_loop),
-       and the row is printed in signoff/pending.
-     - ``step.sample_difference_mv`` (at most 0.5 mV, 8 samples, four corners).
+     - Not fixed. Three attempts on the integrator are recorded for this row and three more for
+       the ripple before the step, which the same floor puts over its limit at ss_cold (Design
+       failures, ripple_loop); both rows are printed in signoff/pending.
+     - ``step.sample_difference_mv`` (at most 0.5 mV, 8 samples, four corners) and
+       ``step.ripple_mv`` (rrl_ripple_before, at most 5 mVpp).

@@ -6,7 +6,7 @@ import post_offset
 from cases import synthetic
 
 PERIOD = synthetic.PERIOD
-NAMES = ("0p6", "0p9", "1p2")
+NAMES = ("0p6", "1p2")
 
 
 def write_runs(folder, offsets, **options):
@@ -24,48 +24,46 @@ def window_start(release=synthetic.RELEASE):
 
 
 def test_known_answer(tmp_path, run_post):
-    write_runs(tmp_path, (30e-6, -12e-6, -10e-6))
+    write_runs(tmp_path, (30e-6, -10e-6))
     figures = run_post(post_offset)
-    assert figures["vos_uv"] == [pytest.approx(30.0, abs=0.01), pytest.approx(12.0, abs=0.01),
-                                 pytest.approx(10.0, abs=0.01)]
+    assert figures["vos_uv"] == [pytest.approx(30.0, abs=0.01), pytest.approx(10.0, abs=0.01)]
     assert figures["dvos_uv"] == [pytest.approx(40.0, abs=0.01)]
-    assert figures["tap_step_mv"] == pytest.approx([20.0, 20.0, 20.0], abs=1e-6)
+    assert figures["tap_step_mv"] == pytest.approx([20.0, 20.0], abs=1e-6)
 
 
 def test_offsets_keep_their_order(tmp_path, run_post):
-    write_runs(tmp_path, (-10e-6, 25e-6, 30e-6))
+    write_runs(tmp_path, (-10e-6, 30e-6))
     figures = run_post(post_offset)
-    assert figures["vos_uv"] == [pytest.approx(10.0, abs=0.01), pytest.approx(25.0, abs=0.01),
-                                 pytest.approx(30.0, abs=0.01)]
+    assert figures["vos_uv"] == [pytest.approx(10.0, abs=0.01), pytest.approx(30.0, abs=0.01)]
     assert figures["dvos_uv"] == [pytest.approx(40.0, abs=0.01)]
 
 
 def test_dvos_is_signed_difference(tmp_path, run_post):
-    write_runs(tmp_path, (20e-6, 0.0, 50e-6))
+    write_runs(tmp_path, (20e-6, 50e-6))
     assert run_post(post_offset)["dvos_uv"] == [pytest.approx(30.0, abs=0.01)]
 
 
 def test_vos_divides_by_nominal_gain(tmp_path, run_post):
-    write_runs(tmp_path, (30e-6, 30e-6, 30e-6), gain=20.3)
-    assert run_post(post_offset)["vos_uv"] == [pytest.approx(30.0 * 20.3 / 20, abs=0.01)] * 3
+    write_runs(tmp_path, (30e-6, 30e-6), gain=20.3)
+    assert run_post(post_offset)["vos_uv"] == [pytest.approx(30.0 * 20.3 / 20, abs=0.01)] * 2
 
 
 @pytest.mark.parametrize("period, counted", [(-1, False), (0, True), (1, True), (2, False)])
 def test_window_is_first_two_periods_after_40us(tmp_path, run_post, period, counted):
     """A 2 mV output bump over one period around the window (period 0 is its first)."""
-    records = write_runs(tmp_path, (0.0, 0.0, 0.0))
-    record, _ = records["0p9"]
+    records = write_runs(tmp_path, (0.0, 0.0))
+    record, _ = records["1p2"]
     start = window_start() + period * PERIOD
     time = record["time"]
     record["vout"] = record["vout"] + np.where((time >= start) & (time < start + PERIOD), 2e-3, 0.0)
-    synthetic.write_record(tmp_path / "offset_0p9.dat", record)
+    synthetic.write_record(tmp_path / "offset_1p2.dat", record)
     expected = 1e-3 / 20 * 1e6 if counted else 0.0
     assert run_post(post_offset)["vos_uv"][1] == pytest.approx(expected, abs=0.01)
 
 
 def test_window_follows_release(tmp_path, run_post):
-    write_runs(tmp_path, (15e-6, 15e-6, 15e-6), release=8e-6, duration=76e-6)
-    assert run_post(post_offset)["vos_uv"] == [pytest.approx(15.0, abs=0.01)] * 3
+    write_runs(tmp_path, (15e-6, 15e-6), release=8e-6, duration=76e-6)
+    assert run_post(post_offset)["vos_uv"] == [pytest.approx(15.0, abs=0.01)] * 2
 
 
 # refusals
@@ -92,14 +90,14 @@ SPOILS = [
 @pytest.mark.parametrize("name", NAMES)
 @pytest.mark.parametrize("column, values, message", SPOILS, ids=["stuck_output", "settle_held", "ph1_stuck"])
 def test_spoiled_run_fails(signoff_dir, name, column, values, message):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     spoil(signoff_dir, name, column, values)
     with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: {message}"):
         post_offset.main()
 
 
 def test_ph1_wrong_period_fails(signoff_dir):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     fast, _ = synthetic.step_record(duration=72e-6, clocks=60, step_at=58e-6, tap_step=20e-3, out_step=0.4)
     synthetic.write_record(signoff_dir / "offset_1p2.dat", fast)
     with pytest.raises(measure.MeasureError, match="offset_1p2.dat: ph1 period of 3.750 us"):
@@ -108,7 +106,7 @@ def test_ph1_wrong_period_fails(signoff_dir):
 
 @pytest.mark.parametrize("gain, accepted", [(19.5, False), (19.7, True), (20.3, True), (20.5, False), (-20.0, False)])
 def test_closing_gain_within_2_percent(signoff_dir, gain, accepted):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     record, _ = synthetic.offset_record(0.0, gain=gain)
     synthetic.write_record(signoff_dir / "offset_0p6.dat", record)
     if accepted:
@@ -119,23 +117,23 @@ def test_closing_gain_within_2_percent(signoff_dir, gain, accepted):
 
 
 def test_step_before_window_fails(signoff_dir):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     record, _ = synthetic.offset_record(0.0, step_at=window_start() + PERIOD + 1e-6)
-    synthetic.write_record(signoff_dir / "offset_0p9.dat", record)
+    synthetic.write_record(signoff_dir / "offset_1p2.dat", record)
     with pytest.raises(measure.MeasureError, match="no two whole periods"):
         post_offset.main()
 
 
 def test_missing_run_fails(signoff_dir):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     (signoff_dir / "offset_1p2.dat").unlink()
     with pytest.raises(measure.MeasureError, match="offset_1p2.dat.*cannot read"):
         post_offset.main()
 
 
-@pytest.mark.parametrize("column, name", [("vtap", "0p6"), ("track", "0p9")])
+@pytest.mark.parametrize("column, name", [("vtap", "0p6"), ("track", "1p2")])
 def test_without_a_column_fails(signoff_dir, column, name):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     record, _ = synthetic.offset_record(0.0)
     columns = [entry for entry in measure.TRANSIENT_COLUMNS if entry != column]
     synthetic.write_record(signoff_dir / f"offset_{name}.dat", record, columns)
@@ -155,63 +153,61 @@ def track_end(period, sample):
 
 def test_adc_offset_known_answer(tmp_path, run_post):
     """The edge tail is read at the track ends, 30 clocks after each chopper edge."""
-    write_runs(tmp_path, (200e-6, -120e-6, 80e-6), tail=0.05, ripple=8e-3)
+    write_runs(tmp_path, (200e-6, -120e-6), tail=0.05, ripple=8e-3)
     figures = run_post(post_offset)
     scale = 1 + 0.05 * np.exp(-30 * CLOCK / synthetic.EDGE_TAU)
-    assert figures["adc_offset_uv"] == [pytest.approx(200.0 * scale, abs=0.01), pytest.approx(120.0 * scale, abs=0.01),
-                                        pytest.approx(80.0 * scale, abs=0.01)]
+    assert figures["adc_offset_uv"] == [pytest.approx(200.0 * scale, abs=0.01), pytest.approx(120.0 * scale, abs=0.01)]
     assert scale == pytest.approx(1.00343, abs=1e-5)
     assert figures["vos_uv"][0] > 203.0
 
 
 def test_adc_offset_is_the_mean_of_the_window_samples(tmp_path, run_post):
     """4 mV on one track end of the window moves the mean of four samples by 1 mV, 50 uV at the input."""
-    records = write_runs(tmp_path, (0.0, 0.0, 0.0))
-    for name, (period, sample) in zip(NAMES, ((0, 0), (1, 1), (2, 0))):
+    records = write_runs(tmp_path, (0.0, 0.0))
+    for name, (period, sample) in zip(NAMES, ((1, 1), (2, 0))):
         record, _ = records[name]
         end = track_end(period, sample)
         time = record["time"]
         record["vout"] = record["vout"] + np.where((time > end - 10e-9) & (time < end + 10e-9), 4e-3, 0.0)
         synthetic.write_record(tmp_path / f"offset_{name}.dat", record)
-    assert run_post(post_offset)["adc_offset_uv"] == [pytest.approx(50.0, abs=0.01), pytest.approx(50.0, abs=0.01),
-                                                     pytest.approx(0.0, abs=0.01)]
+    assert run_post(post_offset)["adc_offset_uv"] == [pytest.approx(50.0, abs=0.01), pytest.approx(0.0, abs=0.01)]
 
 
 def test_adc_deviation_known_answer(tmp_path, run_post):
     """Track ends fall an eighth of the triangle's peak from the period average, a rising edge five eighths."""
-    write_runs(tmp_path, (10e-6, 10e-6, 10e-6), ripple=8e-3)
-    assert run_post(post_offset)["adc_deviation_mv"] == [pytest.approx(1.0, abs=1e-3)] * 3
+    write_runs(tmp_path, (10e-6, 10e-6), ripple=8e-3)
+    assert run_post(post_offset)["adc_deviation_mv"] == [pytest.approx(1.0, abs=1e-3)] * 2
 
 
 @pytest.mark.parametrize("period, sample", [(0, 0), (0, 1), (1, 0), (1, 1)])
 @pytest.mark.parametrize("bump", [3e-3, -3e-3])
 def test_adc_deviation_takes_the_worst_sample(tmp_path, run_post, period, sample, bump):
     """A 3 mV bump of 20 ns on one track end, against 1 mV on the others."""
-    records = write_runs(tmp_path, (0.0, 0.0, 0.0), ripple=8e-3)
-    record, _ = records["0p9"]
+    records = write_runs(tmp_path, (0.0, 0.0), ripple=8e-3)
+    record, _ = records["1p2"]
     time = record["time"]
     end = track_end(period, sample)
     inside = (time > end - 10e-9) & (time < end + 10e-9)
     record["vout"] = record["vout"] + np.where(inside, bump, 0.0)
-    synthetic.write_record(tmp_path / "offset_0p9.dat", record)
+    synthetic.write_record(tmp_path / "offset_1p2.dat", record)
     sign = 1.0 if sample == 0 else -1.0
     expected = abs(sign * 1e-3 + bump) * 1e3
     figures = run_post(post_offset)["adc_deviation_mv"]
-    assert figures[0] == figures[2] == pytest.approx(1.0, abs=1e-3)
+    assert figures[0] == pytest.approx(1.0, abs=1e-3)
     assert figures[1] == pytest.approx(expected, abs=0.02)
 
 
 @pytest.mark.parametrize("name", NAMES)
 @pytest.mark.parametrize("level, message", [(0.0, "track never rises"), (synthetic.VDD, "track falls 0 times")])
 def test_track_stuck_fails(signoff_dir, name, level, message):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     spoil(signoff_dir, name, "track", lambda time: np.full_like(time, level))
     with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: {message}"):
         post_offset.main()
 
 
 def test_track_of_fixed_phase_fails(signoff_dir):
-    write_runs(signoff_dir, (0.0, 0.0, 0.0))
+    write_runs(signoff_dir, (0.0, 0.0))
     spoil(signoff_dir, "1p2", "track",
           lambda time: np.where(np.mod(time - 0.3e-6, 1e-6) < 0.5e-6, synthetic.VDD, 0.0))
     with pytest.raises(measure.MeasureError, match="offset_1p2.dat: track falls 4 times"):

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 def write_all(folder):
     record, _ = synthetic.step_record()
     synthetic.write_record(folder / "step.dat", record, list(measure.STEP_COLUMNS))
-    for name in ("0p6", "0p9", "1p2", "lines"):
+    for name in ("0p6", "1p2", "lines"):
         record, _ = synthetic.offset_record(10e-6)
         synthetic.write_record(folder / f"offset_{name}.dat", record)
     record, _ = synthetic.startup_record()
@@ -32,9 +32,9 @@ def run(script, folder):
 @pytest.mark.parametrize("script, names", [
     ("post_step.py", ["gain", "settle_us", "ripple_mv", "ripple_after_mv", "sample_error_mv", "chopping_ripple_after_mv",
                       "sample_difference_mv", "idd_ua", "adc_gain", "tail_ua"] + ["headroom_mv"] * 5
-     + ["iin_p_na", "iin_n_na", "tap_step_mv", "tap_step_error_pct"]),
-    ("post_offset.py", ["vos_uv", "vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 3 + ["adc_deviation_mv"] * 3
-     + ["tap_step_mv"] * 3),
+     + ["iin_p_na", "iin_n_na", "tap_step_mv", "tap_step_error_pct", "vos_uv", "adc_offset_uv", "adc_deviation_mv"]),
+    ("post_offset.py", ["vos_uv", "vos_uv", "dvos_uv"] + ["adc_offset_uv"] * 2 + ["adc_deviation_mv"] * 2
+     + ["tap_step_mv"] * 2),
     ("post_unequal_lines.py", ["vos_uv", "tap_step_mv"]),
     ("post_startup.py", ["t_us", "vg_release_mv", "out_reset_mv", "tap_mv", "rrl_ratio", "rrl_converge_us",
                          "chopping_ripple_settled_mv"]),
@@ -55,7 +55,7 @@ def test_script_prints_figures(tmp_path, script, names):
 
 @pytest.mark.parametrize("script, record", [
     ("post_step.py", "step.dat"),
-    ("post_offset.py", "offset_0p9.dat"),
+    ("post_offset.py", "offset_1p2.dat"),
     ("post_unequal_lines.py", "offset_lines.dat"),
     ("post_startup.py", "startup.dat"),
     ("post_sine_reset.py", "sine_reset.dat"),

@@ -155,9 +155,14 @@ def test_missing_column_fails(signoff_dir, column):
     refused(signoff_dir, record, f"missing column {column}", columns)
 
 
-def test_short_record_fails(signoff_dir):
-    record, _ = synthetic.startup_record(duration=26e-6)
-    refused(signoff_dir, record, "ph1 does not toggle")
+@pytest.mark.parametrize("duration, accepted", [(26e-6, False), (119e-6, False), (121e-6, True)])
+def test_record_must_reach_110us_after_the_ramp(signoff_dir, duration, accepted):
+    record, _ = synthetic.startup_record(duration=duration)
+    if accepted:
+        write_startup(signoff_dir, record)
+        post_startup.main()
+    else:
+        refused(signoff_dir, record, "after the supply ramp, under 110 us")
 
 
 def test_ripple_reduction_ratio_and_convergence(tmp_path, run_post):

@@ -223,6 +223,37 @@ def test_input_current_after_the_step(tmp_path, run_post):
     assert figures["iin_n_na"] == [pytest.approx(-100.0, abs=1e-6)]
 
 
+# input offset before the step
+
+@pytest.mark.parametrize("vos", [30e-6, -12e-6])
+def test_offset_known_answer(tmp_path, run_post, vos):
+    record, _ = synthetic.step_record(out_before=20 * vos)
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert figures["vos_uv"] == [pytest.approx(abs(vos) * 1e6, abs=0.01)]
+    assert figures["adc_offset_uv"] == [pytest.approx(abs(vos) * 1e6, abs=0.01)]
+
+
+def test_offset_reads_the_periods_from_40us(tmp_path, run_post):
+    """A 2 mV bump over the first window period counts half, one over the period before the step none."""
+    record, _ = synthetic.step_record(out_before=0.0)
+    release = measure.settle_release(record["time"], record["settle"])
+    starts = rises(record)
+    first = starts[starts >= release + 40e-6][0]
+    add_over(record, first, first + PERIOD, "vout", 2e-3)
+    write_step(tmp_path, record)
+    assert run_post(post_step)["vos_uv"] == [pytest.approx(1e-3 / 20 * 1e6, abs=0.01)]
+
+
+def test_held_input_prints_no_offset(tmp_path, run_post):
+    record, _ = synthetic.step_record()
+    record["vset"] = record["vset"] + 40e-3
+    write_step(tmp_path, record)
+    figures = run_post(post_step)
+    assert "vos_uv" not in figures and "adc_offset_uv" not in figures
+    assert figures["gain"] == [pytest.approx(20.0, abs=1e-3)]
+
+
 # refusals
 
 def refused(tmp_path, record, message, columns=COLUMNS):

@@ -124,7 +124,7 @@ Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV
 
 ### Ripple-reduction loop
 
-Any DC difference at the first stage's outputs d_p and d_n, from the mismatch of the pair and its loads, leaves the output chopper as a 250 kHz square current into the Miller stage, and the output carries it as a triangle. Before the loop that triangle read 5.3 to 55.1 mVpp over the 8 samples at tt (CI run on fcfb7fe), and single samples sat up to 25 mV from their period average. The loop follows the AC-coupled ripple-reduction loop of Wu, Makinwa and Huijsing (chopper current-feedback instrumentation amplifier with a 1 mHz 1/f corner, 2009). Sense capacitors of 14 fF from each output feed a demodulator that switches them between the integrator's two virtual grounds in phase with the output chopper, so the triangle's slope becomes a DC current. The integrator (rrl_integrator) holds it on Cint, and the injector (rrl_injector) sinks a correcting current from d_p and d_n, at 7.2 uS and at least ±3.4 uA. Each half period the loop removes the share a = (T/2 / Cmiller) gm4 Csense/Cint of the ripple, which the model gives as 0.44 with the fast capacitors (47 fF) and 0.0026 with the slow ones (8.0 pF) switched in, at tt. chop_clock keeps the loop fast for the first 8 chopping periods after the power-up reset and slow after it, since a signal step moves the output mostly within one half period and leaves a false charge of about Csense times the step on Cint, which returns as a ripple of a times the step.
+Any DC difference at the first stage's outputs d_p and d_n, from the mismatch of the pair and its loads, leaves the output chopper as a 250 kHz square current into the Miller stage, and the output carries it as a triangle. Before the loop that triangle read 5.3 to 55.1 mVpp over the 8 samples at tt (CI run on fcfb7fe), and single samples sat up to 25 mV from their period average. The loop follows the AC-coupled ripple-reduction loop of Wu, Makinwa and Huijsing (chopper current-feedback instrumentation amplifier with a 1 mHz 1/f corner, 2009). Sense capacitors of 14 fF from each output feed a demodulator that switches them between the integrator's two virtual grounds in phase with the output chopper, so the triangle's slope becomes a DC current. The integrator (rrl_integrator) holds it on Cint, and the injector (rrl_injector) sinks a correcting current from d_p and d_n, at 7.2 uS and at least ±3.4 uA. Each half period the loop removes the share a = (T/2 / Cmiller) gm4 Csense/Cint of the ripple, which the model gives as 0.44 with the fast capacitors (47 fF) and 0.0026 with the slow ones (8.0 pF) switched in, at tt. chop_clock keeps the loop fast for the first 6 chopping periods after the power-up reset and slow after it, since a signal step moves the output mostly within one half period and leaves a false charge of about Csense times the step on Cint, which returns as a ripple of a times the step.
 
 What the loop leaves is set by the integrator. Its input offset (0.79 mV spread over 8 samples at tt) and the correction voltage over its gain of about 110 keep its two virtual grounds apart, and every chopper edge moves the sense plates from one to the other, so that difference pumps charge into the integrator and the loop settles where the ripple's own sense charge cancels it. The demodulator joins the two sense plates in the dead clock, which halves that charge, and its gates swing only to one moderate-inversion Vgs above vcmi, so that the mismatch of their channel charge stays below the sense charge of the ripple. The injector has resistor tails, since transistor tails in weak inversion put 2qI of noise into the first stage's outputs (Design failures, ripple_loop).
 
@@ -256,8 +256,8 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 
 | Bench | Deck | Figures |
 |---|---|---|
-| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, ripple_after_mv, sample_error_mv, chopping_ripple_after_mv, sample_difference_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na, iin_n_na, tap_step_mv and tap_step_error_pct; with vstart and vstep set, the reversal in the crossings |
-| offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6, 0.9 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode |
+| step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, ripple_after_mv, sample_error_mv, chopping_ripple_after_mv, sample_difference_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na, iin_n_na, tap_step_mv and tap_step_error_pct, and from the two periods before the step the offset bench's vos_uv, adc_offset_uv and adc_deviation_mv at 0.9 V; with vstart and vstep set, the reversal in the crossings, which prints no offset |
+| offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode; 0.9 V is the step bench's transient, which is the same up to the step |
 | noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
 | loop | benches/loop.spice | pm_diff_deg, pm_cm_deg and the OTA's open-loop gain ota_gain_db in each held phase, with the operating point of its DC fixture |
 | unequal_lines | benches/unequal_lines.spice, post benches/post_unequal_lines.py | vos_uv at 0.9 V with 200 Ohm on the inp line and 1 kOhm on the inn line |
@@ -384,4 +384,4 @@ Longer records are make targets outside CI:
 | `make rejection` | supply and core rail rejection at tt, nominal and 8 samples |
 | `make datasheet RUN="CI run on ..." VALUES=.../spec/values.csv` | the generated tables and plots of doc/datasheet.md from a sign-off run |
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. The main configuration runs on all cores but one, and that core runs the crossings, the tests and the cells' configurations in turn, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on 11cf230), and prints each configuration's wall time and its own wall and CPU time at the end.
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. signoff/single_samples.toml holds the sine through reset, whose four runs are the longest of all, so that they start with the main configuration. About three eighths of the cores run it, then the crossings, the tests and the cells' configurations in turn, and the other cores run the main configuration, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on 11cf230), and prints each configuration's wall time and its own wall and CPU time at the end.
