@@ -33,3 +33,15 @@ xbuf_demod_ph1 demod_ph1_a vss vss vdd vdd demod_ph1 sky130_fd_sc_hd__buf_2
 xbuf_demod_ph2 demod_ph2_a vss vss vdd vdd demod_ph2 sky130_fd_sc_hd__buf_2
 
 .ends clock_source
+
+.subckt bench_clock clk
+* 16 mhz with 1 ns edges, rising at each multiple of 62.5 ns and falling 31.25 ns later
+* each corner of a pulse source cuts the time step and restarts the integration order, which cost a
+* sixth of a step run at tt. a dac bridge lands on its corners without that.
+vcontrol control 0 1
+aoscillator control clock_d oscillator
+.model oscillator d_osc cntl_array=[0 2] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12
+adriver [clock_d] [clk] driver
+.model driver dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=1n t_fall=1n
+.ends bench_clock

@@ -20,7 +20,7 @@ xload tap_set load 0 shunt_load
 xshunt rail load inp inn tap_p tap_n 0 shunt_taps
 
 * 16 mhz clock, reset and divider
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+xclk clk bench_clock
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 xclock clk rst_n ph1 ph2 settle track rrl_clear rrl_fast input_ph1 input_ph2 input_join demod_ph1 demod_ph2 vdd 0 clock_source
 

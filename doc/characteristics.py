@@ -14,8 +14,9 @@ END = "<!-- characteristics end -->"
 SOURCE = "spec/values.csv of `signoff run signoff/meiro_chop.toml`"
 
 # rows of the project's own configuration that a chip team needs
-PROJECT_ROWS = ("adc_gain", "adc_offset", "offset_unequal_lines", "rail_move_gain", "headroom", "chopper_ron",
-                "rrl_ripple_before", "rrl_ripple_after", "rrl_sample_error", "rrl_range")
+PROJECT_ROWS = ("offset_mid", "adc_gain", "adc_offset", "adc_offset_mid", "offset_unequal_lines", "rail_move_gain",
+                "headroom", "chopper_ron", "rrl_ripple_before", "rrl_ripple_after", "rrl_sample_error",
+                "rrl_sample_difference", "rrl_range")
 
 
 class CharacteristicsError(Exception):

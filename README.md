@@ -275,7 +275,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | logic | command benches/logic.sh, testbenches rtl/chop_clock_tb.sv (against rtl/chop_clock_reference.sv) and rtl/chop_clock_reset_tb.sv in Icarus | failures, checked, unknowns |
 | flow | command benches/flow.sh, flow/chop_clock/, parser benches/flow_figures.py | setup_slack_ns, hold_slack_ns, violations |
 
-The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
+The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, drawn by a digital oscillator through a DAC bridge, whose corners cost fewer time points than those of a pulse source (a sixth less time for a step run at tt, with the same figures), and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
 
 ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. sample_difference_mv is the ph1 track-end sample less the ph2 one, averaged over the two periods before the step and, apart, over the periods of ripple_after_mv, and the larger of the two magnitudes. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp, and a ripple that never settles reads the whole record after release. chopping_ripple_settled_mv is the chopping ripple over the last two periods of the run. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
 
