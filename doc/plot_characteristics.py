@@ -38,6 +38,13 @@ def sampled(values, row, corner, per_sample=1):
     return np.array(lists)
 
 
+def offsets_by_common_mode(values, corner):
+    """Offsets of each sample at 0.6, 0.9 and 1.2 V: the offset bench reads the ends, the step bench 0.9 V."""
+    ends = sampled(values, "offset", corner, 2)
+    middle = sampled(values, "offset_mid", corner)
+    return np.column_stack((ends[:, 0], middle[:, 0], ends[:, 1]))
+
+
 def nominal(values, row, corner):
     entry = values.get(row, {}).get((corner, None))
     if entry is None or len(entry) != 1:
@@ -68,7 +75,7 @@ def plot_corners(values, run, path):
 
     # offset magnitude, every sample at each common mode
     for position, corner in zip(positions, CORNERS):
-        offsets = sampled(values, "offset", corner, len(COMMON_MODES))
+        offsets = offsets_by_common_mode(values, corner)
         for index, common_mode in enumerate(COMMON_MODES):
             offset_axes.plot(np.full(SAMPLES, position + 0.12 * (index - 1)), offsets[:, index], "o",
                              markersize=3, color=f"C{index}",
@@ -91,7 +98,7 @@ def plot_corners(values, run, path):
 
 def plot_distribution(values, run, path):
     figure, axes = plt.subplots(figsize=(6.4, 3.0), dpi=100)
-    stacks = [sampled(values, "offset", corner, len(COMMON_MODES)).ravel() for corner in CORNERS]
+    stacks = [offsets_by_common_mode(values, corner).ravel() for corner in CORNERS]
     top = max(13.0, np.floor(max(stack.max() for stack in stacks)) + 2)
     bins = np.arange(0, top, 1.0)
     axes.hist(stacks, bins=bins, stacked=True, label=CORNERS)

@@ -17,8 +17,9 @@ def write_values(path, skip=None):
             if where == skip:
                 continue
             lines.append(f"gain,{where},{20 + 0.01 * sample},V/V,schematic")
-            for common_mode in range(3):
+            for common_mode in (0, 2):
                 lines.append(f"offset,{where},{sample + common_mode / 4},uV,schematic")
+            lines.append(f"offset_mid,{where},{sample + 1 / 4},uV,schematic")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -36,3 +37,11 @@ def test_missing_sample_fails(tmp_path, capsys):
                                       "--folder", str(tmp_path)]) == 1
     assert "0 values at ss_hot sample 3" in capsys.readouterr().err
     assert not (tmp_path / "gain_offset_corners.png").exists()
+
+
+def test_offsets_take_0p9_from_the_step_bench(tmp_path):
+    write_values(tmp_path / "values.csv")
+    values, _ = plot_characteristics.characteristics.read_values(tmp_path / "values.csv")
+    offsets = plot_characteristics.offsets_by_common_mode(values, "tt")
+    assert offsets.shape == (plot_characteristics.SAMPLES, 3)
+    assert list(offsets[0]) == [1.0, 1.25, 1.5]

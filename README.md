@@ -23,22 +23,22 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-The figures below come from one run of .ci/run on commit 11cf230 in a clean clone with an empty HOME (the CI run on 11cf230). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb, the ripple-reduction loop's three cells and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over the three common modes as well). Every locked row is met. The run ended SIGNOFF OPEN, because two rows of the project's own (rrl_ripple_after and rrl_sample_error, under Ripple-reduction loop below) and the two stretch rows are missed, and all four stand in signoff/pending with their reasons.
+The figures below come from one run of .ci/run on commit 0047303 in a clean clone with an empty HOME (the CI run on 0047303). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb, the ripple-reduction loop's three cells and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over both common modes as well). Every locked row is met. The run ended SIGNOFF OPEN, because four rows of the project's own (rrl_ripple_before, rrl_ripple_after, rrl_sample_error and rrl_sample_difference, under Ripple-reduction loop and Single samples through reset below) and two stretch rows are missed, and all stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 19.922 | 19.863 | 19.829 | 19.944 | met |
-| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 19.922 to 19.931 | 19.830 to 19.883 | 19.814 to 19.850 | 19.943 to 19.952 | met |
-| Residual input offset at 0.6, 0.9 and 1.2 V, 8 samples (offset) | at most 50 uV | 9.90 | 12.74 | 14.53 | 10.63 | met |
-| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 0.54 | 5.70 | 1.44 | 0.14 | met |
-| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | 16.33 | 15.60 | 20.13 | 19.69 | met |
+| Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 19.932 | 19.875 | 19.843 | 19.951 | met |
+| Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 19.921 to 19.934 | 19.836 to 19.896 | 19.820 to 19.860 | 19.940 to 19.954 | met |
+| Residual input offset at 0.6 and 1.2 V, 8 samples (offset) | at most 50 uV | 5.33 | 7.44 | 11.07 | 5.56 | met |
+| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 0.50 | 3.90 | 13.44 | 5.68 | met |
+| Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | 16.18 | 15.49 | 19.98 | 19.53 | met |
 | Period-averaged settling to 1%, 8 samples (settling) | at most 20 us | 3.00 | 3.00 | 7.00 | 3.00 | met |
 | Supply current (supply_current) | at most 450 uA | 186.9 | | | | met; the row judges tt |
-| Phase margin, differential loop, both phases, 8 samples (phase_margin_diff) | at least 60 deg | 89.68 | 90.69 | 90.01 | 88.59 | met |
-| Phase margin, CMFB loop, both phases, 8 samples (phase_margin_cm) | at least 45 deg | 92.05 | 92.85 | 94.44 | 91.42 | met |
-| Start-up from the supply ramp (startup) | at most 100 us | 13.26 | 13.26 | 13.26 | 13.26 | met |
-| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.09 | | | | met |
-| Residual offset, stretch (offset_10uv) | at most 10 uV | 9.90 | 12.74 | 14.53 | 10.63 | missed at ss_cold, ss_hot and ff_hot (9 of 96 values above 10 uV), printed in signoff/pending |
+| Phase margin, differential loop, both phases, 8 samples (phase_margin_diff) | at least 60 deg | 89.73 | 90.75 | 90.05 | 88.61 | met |
+| Phase margin, CMFB loop, both phases, 8 samples (phase_margin_cm) | at least 45 deg | 91.89 | 93.05 | 94.35 | 91.29 | met |
+| Start-up from the supply ramp (startup) | at most 100 us | 37.26 | 37.26 | 37.26 | 37.26 | met |
+| Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.08 | | | | met |
+| Residual offset, stretch (offset_10uv) | at most 10 uV | 5.33 | 7.44 | 11.07 | 5.56 | missed at ss_hot (1 of 64 values above 10 uV), printed in signoff/pending |
 | Dynamic range, ±40 mV sine over the noise in 40 kHz, model (dynamic_range) | at least 66 dB | 79.23 | 79.58 | 77.39 | 77.65 | met |
 | Model's noise floor against the transistor estimate (model_agreement) | at most 15% | 1.12 | | | | met; the row judges tt |
 
@@ -60,15 +60,18 @@ Rows of the project's own configuration, in the same run (the ripple-reduction l
 | chopper_ron, one extracted chopper gate at 0.6, 0.9 and 1.2 V | at most 1000 Ohm | 298 | 753 | 525 | 182 | met |
 | vg_equilibrium, vg_p − vg_n with junction leakage, 8 samples | at most 1 mV | 0.069 | 0.025 | 0.276 | 0.303 | met |
 | vg_path_min, vg to vcmi path resistance, 8 samples | 0.3 to 3 GOhm | 0.73 to 0.80 | 0.66 to 0.73 | 1.08 to 1.15 | 0.87 to 0.93 | met |
-| noise and loop fixtures, \|outp − outn\| and \|vg − vcmi\| at the operating point, 8 samples | at most 0.2 V and 50 mV | 0.037 V, 0.7 mV | 0.038 V, 1.0 mV | 0.029 V, 4.2 mV | 0.039 V, 4.1 mV | met |
-| ota_gain, the OTA's open-loop DC gain, both phases, 8 samples | at least 80 dB | 91.36 | 90.21 | 86.37 | 91.18 | met |
-| release_vg, vg_p − vg_n left after release | at most 1 mV | 0.0027 | 0.0015 | 0.0024 | 0.050 | met |
+| noise and loop fixtures, \|outp − outn\| and \|vg − vcmi\| at the operating point, 8 samples | at most 0.2 V and 50 mV | 0.031 V, 0.6 mV | 0.032 V, 0.8 mV | 0.019 V, 4.1 mV | 0.025 V, 4.0 mV | met |
+| ota_gain, the OTA's open-loop DC gain, both phases, 8 samples | at least 80 dB | 91.34 | 90.17 | 86.31 | 91.16 | met |
+| release_vg, vg_p − vg_n left after release | at most 1 mV | 0.0032 | 0.0009 | 0.0013 | 0.024 | met |
 | release_out, outp − outn 10 ns before settle falls | at most 5 mV | 2e-7 | 6e-7 | 3e-7 | 6e-8 | met |
-| headroom, Vds beyond Vdsat of the tail, its cascode, each side of the pair and the loads, before the step and in its settled periods away from the chopper edges, 8 samples | at least 50 mV | 99.5 (cascode) | 88.2 (cascode) | 100.2 (cascode) | 92.2 (tail) | met |
-| offset_unequal_lines, 200 Ohm on the inp line and 1 kOhm on the inn line, 0.9 V, nominal devices | at most 50 uV | 1.16 | 14.95 | 4.12 | 2.25 | met |
-| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.896 | 19.933 | 19.855 | 19.922 | met |
-| adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.080 to 20.088 | 20.053 to 20.069 | 20.052 to 20.066 | 20.101 to 20.110 | met |
-| adc_offset, offset of the track-end samples at 0.6, 0.9 and 1.2 V, 8 samples | at most 50 uV | 7.60 | 8.83 | 11.62 | 8.55 | met |
+| headroom, Vds beyond Vdsat of the tail, its cascode, each side of the pair and the loads, before the step and in its settled periods away from the chopper edges, 8 samples | at least 50 mV | 99.9 | 88.3 | 100.1 | 93.3 | met |
+| offset_unequal_lines, 200 Ohm on the inp line and 1 kOhm on the inn line, 0.9 V, nominal devices | at most 50 uV | 0.16 | 8.17 | 0.90 | 2.89 | met |
+| rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.90 | 19.94 | 19.86 | 19.93 | met |
+| adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.08 | 20.05 to 20.07 | 20.05 to 20.07 | 20.10 | met |
+| adc_offset, offset of the track-end samples at 0.6 and 1.2 V, 8 samples | at most 50 uV | 5.73 | 7.98 | 13.19 | 11.37 | met |
+| offset_mid, residual input offset at 0.9 V from the step bench's two periods before its step, 8 samples | at most 50 uV | 5.28 | 6.04 | 7.29 | 5.64 | met |
+| offset_mid_10uv, the same, stretch | at most 10 uV | 5.28 | 6.04 | 7.29 | 5.64 | met |
+| adc_offset_mid, offset of the track-end samples at 0.9 V, same runs | at most 50 uV | 5.62 | 5.72 | 7.45 | 5.79 | met |
 | model_noise, the model's noise floor at 250 kHz, estimate | at most 30 nV/rtHz | 15.81 | 15.20 | 19.50 | 18.93 | met |
 | tap_step, the step's tap voltage against its set value, 8 samples | at most 2% | 6e-6 | 6e-6 | 9e-6 | 5e-6 | met |
 
@@ -88,39 +91,40 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ### Crossings
 
-signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh, and a reversal of the taps from +40 to −40 mV at ss_hot and ff_lv_hot_rlow. In the CI run on 11cf230 it ended SIGNOFF OPEN, with the reversal's ripple missed and printed in signoff/pending:
+signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh, and a reversal of the taps from +40 to −40 mV at ss_hot and ff_lv_hot_rlow. In the CI run on 0047303 it ended SIGNOFF OPEN, with the reversal's ripple missed and printed in signoff/pending:
 
 | Row | Limit | Worst over the seven crossings |
 |---|---|---|
-| gain, 20 mV step | 19.6 to 20.4 V/V | 19.85 (ff_lv_hot_rhigh) to 19.97 (ff_hv_cold_rlow) |
-| gain_full_scale, 40 mV step | 19.6 to 20.4 V/V | 19.81 (ss_hot), 19.84 (ff_lv_hot_rhigh) |
+| gain, 20 mV step | 19.6 to 20.4 V/V | 19.86 (ff_lv_hot_rhigh) to 19.97 (ff_hv_cold_rlow) |
+| gain_full_scale, 40 mV step | 19.6 to 20.4 V/V | 19.82 (ss_hot), 19.85 (ff_lv_hot_rhigh) |
 | headroom, 20 mV step | at least 50 mV | 84.7 (ss_cold_rlow) |
-| headroom_full_scale, 40 mV step | at least 50 mV | 104.4 (ss_hot) |
+| headroom_full_scale, 40 mV step | at least 50 mV | 104.5 (ss_hot) |
 | noise | at most 30 nV/rtHz | 20.10 (ss_hot_rlow) |
 | phase margins, differential and CMFB | at least 60 and 45 deg | 88.62 and 87.14 |
 | ota_gain | at least 80 dB | 87.09 (ff_lv_hot_rhigh) |
-| startup | at most 100 us | 13.26 |
-| vg_path_min | 0.3 to 3 GOhm | 0.61 to 1.12 |
-| reversal_gain, +40 to −40 mV | 19.6 to 20.4 V/V | 19.81 (ss_hot), 19.89 (ff_lv_hot_rlow) |
-| reversal_ripple, from 20 us after the reversal | at most 5 mVpp | 10.1 (ss_hot), 7.26 (ff_lv_hot_rlow), missed |
+| startup | at most 100 us | 37.26 |
+| vg_path_min | 0.3 to 3 GOhm | 0.70 to 1.12 |
+| reversal_gain, +40 to −40 mV | 19.6 to 20.4 V/V | 19.82 (ss_hot), 19.90 (ff_lv_hot_rlow) |
+| reversal_ripple, from 20 us after the reversal | at most 5 mVpp | 9.74 (ss_hot), 7.80 (ff_lv_hot_rlow), missed |
 
-The full-scale gain at ss_hot reads 19.81, against 19.71 in the CI run on fcfb7fe, and the pair keeps 154.3 mV of margin there against 80.5 mV, since the injector takes its current out of the first-stage loads and their drains sit lower.
+The full-scale gain at ss_hot reads 19.82 in the CI run on 0047303, against 19.71 in the CI run on fcfb7fe, and the pair keeps 154.3 mV of margin there against 80.5 mV, since the injector takes its current out of the first-stage loads and their drains sit lower.
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 11cf230, except the SINAD, which is from `make sinad` on commit 70807ec (the same circuits, with the sine bench's window moved after the loop's fast window).
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 0047303, except the SINAD, which is from `make sinad` on commit 70807ec (the same circuits, with the sine bench's window moved after the loop's fast window).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Period-averaged gain, nominal devices | 19.922 | 19.863 | 19.829 | 19.944 |
-| Gain of the track-end samples (adc_gain), nominal devices | 20.081 | 20.059 | 20.054 | 20.102 |
-| Single sample from its period average at zero input (adc_deviation_mv), 8 samples and three common modes | 0.1 to 0.8 mV | 0.2 to 1.0 mV | 0.0 to 0.7 mV | 0.0 to 0.9 mV |
-| Single sample from its period average around the 20 mV step (step.sample_error_mv), 8 samples | 3.33 to 3.91 mV | 3.89 to 4.88 mV | 4.34 to 5.20 mV | 3.19 to 4.07 mV |
+| Period-averaged gain, nominal devices | 19.932 | 19.875 | 19.843 | 19.951 |
+| Gain of the track-end samples (adc_gain), nominal devices | 20.083 | 20.062 | 20.058 | 20.103 |
+| Single sample from its period average at zero input (adc_deviation_mv), 8 samples at 0.6 and 0.9 V | 1.0 to 2.2 mV | 1.3 to 2.9 mV | 0.7 to 1.9 mV | 1.2 to 2.6 mV |
+| The same at 1.2 V, 8 samples | 0.2 to 2.6 mV | 3.7 to 23.5 mV | 0.9 to 501 mV | 0.5 to 410 mV |
+| Single sample from its period average around the 20 mV step (step.sample_error_mv), 8 samples | 3.74 to 5.62 mV | 4.80 to 7.31 mV | 4.83 to 6.72 mV | 3.99 to 6.01 mV |
 | SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | 81.2 dB | | |
 | SINAD of the single samples, same run | | 60.3 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
 
-Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brings that to 1.0 mV at most. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. That run predates the open input chopper of the fast window, and the loop had converged while the sine was moving, which froze that ripple in for the slow rate to remove, as the sine through reset shows. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
+Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brought that to 1.0 mV at most in the CI run on 11cf230. In the CI run on 0047303 the run at 1.2 V leaves a square wave of about ±350 mV in phase with the chopping at ss_hot sample 3, and single samples up to 501 mV from the period average, which no row holds yet; it is listed in signoff/pending and in Design failures, and single samples must not be used at 1.2 V until it is fixed. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. That run predates the open input chopper of the fast window, and the loop had converged while the sine was moving, which froze that ripple in for the slow rate to remove, as the sine through reset shows. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ### Ripple-reduction loop
 
@@ -130,42 +134,42 @@ What the loop leaves is set by the integrator. Its input offset (0.79 mV spread 
 
 The first stage's outputs are shorted while both phases are low. In the dead clock the opening choppers leave vg about 10 mV off while the output chopper has cut the first stage from the drivers, and the first stage used to integrate that error to about 150 mV between its outputs (at tt in the step bench, before the clamp) and dump it on the driver gates at the next edge. After the loop had removed the offset's ripple, that transient still left 8.2 mVpp in the settled periods after the 20 mV step at tt, and the clamp brings it to about 3 mVpp.
 
-Rows of the loop in the CI run on 11cf230, 8 samples at each corner where the row has samples:
+Rows of the loop in the CI run on 0047303, 8 samples at each corner where the row has samples:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| rrl_ripple_before, step.ripple_mv over the two periods before the step | at most 5 mVpp | 0.65 to 1.92 | 0.50 to 2.35 | 0.52 to 1.52 | 0.88 to 2.16 | met |
+| rrl_ripple_before, step.ripple_mv over the two periods before the step | at most 5 mVpp | 2.65 to 4.77 | 3.08 to 6.12 | 1.83 to 4.16 | 3.13 to 5.73 | missed at ss_cold and ff_hot, printed in signoff/pending |
 | rrl_ripple_before_stretch, the same | at most 1 mVpp | | | | | missed at every corner, printed in signoff/pending |
-| rrl_ripple_after, from 20 us after the step, edges and track starts left out | at most 5 mVpp | 2.80 to 3.82 | 3.78 to 5.68 | 3.90 to 5.24 | 3.13 to 4.77 | missed at ss_cold and ss_hot, printed in signoff/pending |
-| rrl_sample_error, each track-end sample against its period's mean, before and after the step | at most 5 mV | 3.33 to 3.91 | 3.89 to 4.88 | 4.34 to 5.20 | 3.19 to 4.07 | missed at ss_hot, printed in signoff/pending |
-| rrl_ratio, successive half-period amplitudes after reset, 0.5 uA planted, nominal devices | 0.05 to 0.9 | 0.49 to 0.69 | 0.56 to 0.73 | 0.60 to 0.80 | 0.38 to 0.67 | met |
-| rrl_converge, chopping ripple within 5 mVpp after settle falls, same runs | at most 40 us | 16.1 | 16.1 | 16.1 | 16.1 | met |
+| rrl_ripple_after, from 20 us after the step, edges and track starts left out | at most 5 mVpp | 3.76 to 7.14 | 4.88 to 8.56 | 4.49 to 7.39 | 4.74 to 8.44 | missed at every corner, printed in signoff/pending |
+| rrl_sample_error, each track-end sample against its period's mean, before and after the step | at most 5 mV | 3.74 to 5.62 | 4.80 to 7.31 | 4.83 to 6.72 | 3.99 to 6.01 | missed at every corner, printed in signoff/pending |
+| rrl_ratio, successive half-period amplitudes after reset, 0.5 uA planted, nominal devices | 0.05 to 0.9 | 0.45 to 0.57 | 0.48 to 0.66 | 0.38 to 0.63 | 0.29 to 0.49 | met |
+| rrl_converge, chopping ripple within 5 mVpp after settle falls, same runs | at most 40 us | 28.1 | 28.1 | 28.1 | 28.1 | met |
 | rrl_range, the injector's correction at each end of the integrator's swing | at least 2 uA | 4.58 | 3.73 | 3.37 | 5.25 | met |
-| rrl_noise_*, input noise at 250 kHz against the figure before the loop (16.05, 15.41, 19.74 and 19.19 nV/rtHz) | at most 5% more | 16.33 | 15.60 | 20.13 | 19.69 | met |
+| rrl_noise_*, input noise at 250 kHz against the figure before the loop (16.05, 15.41, 19.74 and 19.19 nV/rtHz) | at most 5% more | 16.18 | 15.49 | 19.98 | 19.53 | met |
 
-Since the input chopper is open in the fast window, the start-up bench's 20 mV reaches the output only when the input chopper closes, 24.1 us after settle falls. In `signoff sim` of the start-up bench on dc54c3b's circuit the start-up time (the locked startup row, at most 100 us) reads 37.26 us at every corner against 13.26 us in the CI run on 11cf230, rrl_converge reads 28.13 us at every corner, and rrl_ratio reads 0.45 to 0.57 at tt, 0.48 to 0.66 at ss_cold, 0.37 to 0.63 at ss_hot and 0.28 to 0.49 at ff_hot, now from the first period after release.
+Since the input chopper is open in the fast window, the start-up bench's 20 mV reaches the output only when the input chopper closes, 24.1 us after settle falls. In the CI run on 0047303 the start-up time (the locked startup row, at most 100 us) reads 37.26 us at every corner against 13.26 us in the CI run on 11cf230, rrl_converge reads 28.13 us at every corner, and rrl_ratio reads 0.45 to 0.57 at tt, 0.48 to 0.66 at ss_cold, 0.38 to 0.63 at ss_hot and 0.29 to 0.49 at ff_hot, now from the first period after release.
 
-The step bench also prints chopping_ripple_after_mv, the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of each period after the step. It reads 0.07 to 1.88 mVpp over the 8 samples at the four corners, so what rrl_ripple_after and rrl_sample_error miss is the chopper-edge transient, alike in both phases and in proportion to the output: the dip after each edge, which the main loop recovers with its time constant of about 0.8 us, and the ADC's kickback at each track start. Three attempts on that transient are recorded (Design failures, ota). The next step of the plan, a faster main loop, shortens both. The period average, which rrl_sample_error compares each sample with, also holds the feedback chopper's reconnection spikes, in which the output falls most of the way to zero for a few ns, and which pull the average about 3 mV below the samples at 0.4 V of output.
+The step bench also prints chopping_ripple_after_mv, the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of each period after the step. It read 0.07 to 1.88 mVpp over the 8 samples at the four corners in the CI run on 11cf230, before plate_join, when what rrl_ripple_after and rrl_sample_error missed was the chopper-edge transient alone, and reads 0.91 to 6.41 mVpp in the CI run on 0047303, where the loop's floor under mismatch (rrl_sample_difference, below) adds to that transient. The transient is alike in both phases and in proportion to the output: the dip after each edge, which the main loop recovers with its time constant of about 0.8 us, and the ADC's kickback at each track start. Three attempts on that transient are recorded (Design failures, ota). The next step of the plan, a faster main loop, shortens both. The period average, which rrl_sample_error compares each sample with, also holds the feedback chopper's reconnection spikes, in which the output falls most of the way to zero for a few ns, and which pull the average about 3 mV below the samples at 0.4 V of output.
 
-The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integrator draws 16 uA and its gate level 1 uA, while the injector takes its tail current out of the first-stage loads, whose drivers follow them and draw less. The gain of the period averages fell from 20.143 to 19.922 at tt, since the clamp removed the transient that had raised it (20.133 without the clamp and 19.923 with it, in `signoff sim` of the step bench at tt with nominal devices). In the crossings a reversal of the taps from +40 to −40 mV reads a gain of 19.81 at ss_hot and 19.89 at ff, 1.62 V, 105 C, resistors low, and leaves 10.1 and 7.26 mVpp of ripple from 20 us later, of which the chopping ripple is 1.04 and 0.78 mVpp; the transient above at twice the output accounts for the rest.
+The supply current at tt is 186.9 uA against 184.1 uA before the loop. The integrator draws 16 uA and its gate level 1 uA, while the injector takes its tail current out of the first-stage loads, whose drivers follow them and draw less. The gain of the period averages fell from 20.143 to 19.922 at tt, since the clamp removed the transient that had raised it (20.133 without the clamp and 19.923 with it, in `signoff sim` of the step bench at tt with nominal devices). In the crossings a reversal of the taps from +40 to −40 mV reads a gain of 19.82 at ss_hot and 19.90 at ff, 1.62 V, 105 C, resistors low, and leaves 9.74 and 7.80 mVpp of ripple from 20 us later, of which the chopping ripple is 1.39 and 2.30 mVpp (CI run on 0047303); the transient above at twice the output accounts for the rest.
 
 ### Single samples through reset
 
 A load current is always present, and moving, when a user resets the amplifier. While rrl_fast is high the input chopper is therefore open and plate_join joins the two Cin input plates, so the loop converges on the amplifier's own offset and the output reads zero, and the output and feedback choppers keep chopping so the loop sees its normal operating point. Both input phases are low whenever the plates are joined, with one clock of break on either side, because joining the plates through the input chopper itself would drive the taps' current through the gates and leave their mismatch as a new offset. When the input chopper closes, 24.1 us after settle falls, the output steps to the input, and the demodulator is held in its dead state with its sense plates joined for two more periods, until that step has settled. Otherwise the step's sense charge would stay on the slow integrating capacitors as a false offset and leave a chopping ripple that decays over about 0.7 ms. The fast window is 6 periods, so the input arrives four periods before the rows' windows open 40 us after settle falls.
 
-Rows of the single samples, from `signoff sim` of each bench with the chopper, input_pair and cap_array extracted and the other cells simulated from their schematics (no CI run has read them yet). The sine through reset at tt ran on commit 24bcf49 and at the other corners on 1cec633 with fast integrating capacitors of 33 fF in place of the 47 fF kept, which the sine's nominal devices leave with no offset to converge on. The start-up rows ran on dc54c3b's circuit, and the sample difference on 11f83e6 (tt, 8 samples, before plate_join) and a0fda2d (ss_cold, samples 1 and 2).
+Rows of the single samples in the CI run on 0047303, with the chopper, input_pair and cap_array extracted and the other cells simulated from their schematics. The sine through reset runs in signoff/single_samples.toml, the other rows in signoff/meiro_chop.toml.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| sine_reset_sinad, single track-end samples of a ±40 mV sine at 39.06 kHz running through the release of rst_n, 128 periods from 40 us after settle falls, nominal devices | at least 66 dB | 72.57 | 71.87 | 69.30 | 70.55 | met |
-| the same runs' period means (sine_reset.sinad_db, printed), dB | | 92.58 | 82.45 | 73.27 | 87.41 | |
-| the same runs' alternation between ph1 and ph2 (sine_reset.alternation_mv, printed), mV | | 0.120 | 0.126 | 0.096 | 0.156 | |
-| the same runs' gain of the single samples at the tone (sine_reset.gain_single, printed) | | 19.773 | 19.674 | 19.509 | 19.796 | |
-| rrl_sample_difference, ph1 minus ph2 sample averaged over the two periods before the step and over the settled periods after it, mismatch | at most 0.5 mV | 1.49 (8 samples) | 4.81 (2 samples) | not run | not run | missed, printed in signoff/pending |
+| sine_reset_sinad, single track-end samples of a ±40 mV sine at 39.06 kHz running through the release of rst_n, 128 periods from 40 us after settle falls, nominal devices | at least 66 dB | 71.76 | 71.38 | 69.27 | 71.40 | met |
+| the same runs' period means (sine_reset.sinad_db, printed), dB | | 93.43 | 82.66 | 73.35 | 87.27 | |
+| the same runs' alternation between ph1 and ph2 (sine_reset.alternation_mv, printed), mV | | 0.136 | 0.135 | 0.100 | 0.128 | |
+| the same runs' gain of the single samples at the tone (sine_reset.gain_single, printed) | | 19.773 | 19.674 | 19.510 | 19.796 | |
+| rrl_sample_difference, ph1 minus ph2 sample averaged over the two periods before the step and over the settled periods after it, 8 samples | at most 0.5 mV | 2.03 to 4.99 | 2.69 to 6.38 | 1.32 to 4.15 | 2.32 to 5.66 | missed at every corner, printed in signoff/pending |
 | rrl_converge_full_scale, the start-up bench with 40 mV held through reset | at most 40 us | 28.13 | | 32.13 | | met |
-| rrl_ripple_full_scale, the chopping ripple of the last two periods of the same runs | at most 5 mVpp | 0.25 | | 0.05 | | met |
+| rrl_ripple_full_scale, the chopping ripple of the last two periods of the same runs | at most 5 mVpp | 0.18 | | 0.14 | | met |
 
-The same sine through reset read 47.2 dB at tt before the input chopper was opened in the fast window, and 58.1 dB with it opened but without the demodulator's hold (`signoff sim` of the sine_reset bench at tt, Design failures, ripple_loop). Under mismatch the single samples of a period differ by the sample difference above, which the sine bench, run with nominal devices, does not see. A difference d between the two samples is a tone at half the sample rate of d/2, which caps a full-scale sine's single-sample SINAD at about 20 log10(566 mV / (d/2)), so 1.49 mV at tt gives 57.6 dB and 4.81 mV at ss_cold 47.4 dB. The means of a period's two samples cancel it, and the datasheet gives both. The sample difference is set by the integrator's input offset and finite gain, and after the step also by the step's own sense charge on the slow integrating capacitors (0.64 mV at tt with nominal devices). Three attempts at it are recorded (Design failures, ripple_loop), and the row stays in signoff/pending.
+The same sine through reset read 47.2 dB at tt before the input chopper was opened in the fast window, and 58.1 dB with it opened but without the demodulator's hold (`signoff sim` of the sine_reset bench at tt, Design failures, ripple_loop). Under mismatch the single samples of a period differ by the sample difference above, which the sine bench, run with nominal devices, does not see. A difference d between the two samples is a tone at half the sample rate of d/2, which caps a full-scale sine's single-sample SINAD at about 20 log10(566 mV / (d/2)), so the worst 4.99 mV at tt gives 47.1 dB and 6.38 mV at ss_cold 45.0 dB. The means of a period's two samples cancel it, and the datasheet gives both. The sample difference is set by the integrator's input offset and finite gain, and after the step also by the step's own sense charge on the slow integrating capacitors (0.64 mV at tt with nominal devices). It rose with plate_join: the same 8 samples at tt read 0.65 to 1.92 mVpp of ripple before the step on 99a8467 (`signoff sim` of the step bench at tt) and 2.65 to 4.77 mVpp in the CI run on 0047303, and the cause is open. Three attempts at the difference and three at the ripple before the step are recorded (Design failures, ripple_loop), and both rows stay in signoff/pending.
 
 ### Model
 
@@ -289,42 +293,37 @@ The flow script runs the stock OpenROAD flow on sky130_fd_sc_hd with two threads
 
 The noise and loop benches hold the phases, which leaves the loop with no DC feedback. Both carry a bench-only DC fixture, a noiseless resistor of about 20 times the virtual-ground path resistance across each Cfb in series with a level of vcmi − vdd/2, and both print its operating point, which rows of the configuration bound. With the phases held the demodulator does not rectify and the ripple-reduction loop's integrator has no DC path either, so both benches also hold vint with a second bench-only fixture: a noiseless 100 MOhm across each integrating capacitor (over 1000 times its impedance at 250 kHz) in series with the integrator's output common mode over vcmi, which they print as op_rrl_level_v. The injector keeps its own noise in the estimate.
 
-Run time of each run at tt in the CI run on 11cf230, from the start of the run to its end, with one thread a run and seven runs of the main configuration at a time on the 8-core machine beside one of the crossings, the three drawn cells extracted (step, startup, rail_move, unequal_lines and model with nominal devices, the others sample 1):
+Run time of each run at tt in the CI run on 0047303, from the start of the run to its end, with one thread a run and eight or nine runs at a time on the 8-core machine, the three drawn cells extracted (step, startup, rail_move and unequal_lines with nominal devices, offset sample 1):
 
 | Bench | Run time (s) |
 |---|---|
-| step (86 us) | 108 |
-| offset (three transients of 70 us in one run) | 211 |
-| startup (160 us) | 159 |
-| rail_move (116 us) | 141 |
-| unequal_lines | 92 |
-| model (six block simulations and the whole amplifier's .noise) | 23 |
-| flow (the stock flow, extraction and timing at two corners, two threads) | 62 |
-| logic | 0.1 |
-| noise | 1.1 |
-| loop | 2.5 |
-| vg_dc | 0.4 |
-| rrl_range | 0.4 |
-| chopper_ron | 0.3 |
+| step (86 us) | 337 |
+| offset (two transients of 70 us in one run) | 298 |
+| startup (160 us) | 326 |
+| rail_move (116 us) | 326 |
+| unequal_lines (78 us) | 220 |
+| sine_reset (557.5 us, signoff/single_samples.toml) | 1,823 |
 
-A step run takes 108 s against 67 s in the CI run on fcfb7fe, 1.61 times as long, with the ripple-reduction loop, the first stage's clamp and the shunt's replica added to the circuit; the slowdown was not split among them. In that run the runs of signoff/meiro_chop.toml took 13,266 s in all (offset 6,984 s, step 3,837 s, startup 1,251 s, rail_move 559 s, unequal_lines 369 s, model 91 s, flow 62 s, the rest 114 s), against 8,936 s in the CI run on fcfb7fe; its five planted faults took 630 s more.
+The same runs took 108, 211, 159, 141 and 92 s in the CI run on 11cf230 on another machine. A step run alone, one ngspice process on a quiet machine, took 121 s on the day of the CI run on 0047303 against 82 s on the day of the tool notes' figures, so this machine's speed varies by half between days, and eight runs at once take about 2.7 times as long as one alone.
 
-.ci/run shares the cores by `signoff run -j` alone and never by priority, so no run can starve whatever the load: the main configuration runs at `-j` of the core count less one, and one core runs the crossings, then the tests and the three cells' configurations in turn. In the CI run on 11cf230, in a clean clone with an empty HOME on the 8-core machine, .ci/run took 44 min 17 s of wall time from the apt check to the end and 16,559 s of CPU time (16,423 s user and 136 s sys, counted by bash over every child), against 22 min 26 s in the CI run on fcfb7fe. signoff/meiro_chop.toml took 2,632 s at `-j 7`, and the crossings 2,291 s at `-j 1`, after which the tests took 83 s and the cells' configurations 20, 7 and 20 s. The specification's aim of 30 minutes is missed by the slower runs and the new rows; nothing that a row reads was cut.
+Three changes cut the simulated work. The offset bench runs 0.6 and 1.2 V only, because its 0.9 V transient is the step bench's up to the step: the records of both benches at tt, samples 1 and 2, are identical point for point up to 70 us, and the step bench prints the same vos_uv, adc_offset_uv and adc_deviation_mv for 0.9 V (0.31273 and 1.22857 uV from both posts). The bench clock comes from a digital oscillator through a DAC bridge with the pulse source's 1 ns edges, which takes a step run at tt from 147 to 122 s, run side by side (28,502 time points against 49,059). Over the 9 runs of the step bench at tt every figure moved by less than 0.02 mV, 0.001 V/V or 0.3 ns, and the start-up bench at tt read the same t_us (37.262 us), rrl_converge_us (28.125 us) and rrl_ratio (0.447 to 0.570) with both clocks (`signoff sim` of each bench on 6616161 and on the change). A time-step limit of 20 ns in place of 10 ns took 9% fewer time points with the new clock and no less time, so it is not used, and a start-up record of 124 us in place of 160 us was dropped, because rrl_ripple_full_scale, read over the record's last two periods, moved from 0.25 to 2.31 mVpp at tt. The sine through reset runs in signoff/single_samples.toml, because the main configuration starts the project's rows after every locked row, so its four longest runs would start last.
+
+.ci/run shares the cores by `signoff run -j` alone and never by priority, so no run can starve whatever the load. Three eighths of the cores (three of eight) run signoff/single_samples.toml, then the crossings, the tests and the three cells' configurations in turn, and the rest run the main configuration. In the CI run on 0047303, in a clean clone with an empty HOME on the 8-core machine, .ci/run took 5,947 s (99 min) of wall time and 38,806 s of user CPU time. signoff/meiro_chop.toml took 5,915 s at `-j 5` (5,176 s of rows and 738 s of planted faults), signoff/single_samples.toml 3,269 s at `-j 3`, the crossings 1,814 s, the tests 150 s and the cells' configurations 29, 10 and 19 s. The CI run on 6616161, before these changes, did not finish within the 120 minutes of CI. The main configuration is the longest part, and CI on a slower day or on fewer cores can exceed its limit; the cut of a third that the next work asks for is not yet reached.
 
 ### Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, which must then fail the named row or check.
 
-| Fault | Slip | Kind | Caught by, in the CI run on 11cf230 |
+| Fault | Slip | Kind | Caught by, in the CI run on 0047303 |
 |---|---|---|---|
 | tests/faults/feedback_phases_swapped.patch | the feedback chopper's phases swapped | circuit | function_tt, 0.053 V/V |
 | tests/faults/demodulator_phases_swapped.patch | the demodulator's phases swapped at the ripple-reduction loop's instance, so it runs in antiphase | circuit | rrl_converge, 140.9 us at the four corners with 0.5 uA planted (the whole record after release) |
 | tests/faults/first_stage_loads_short.patch | the first-stage loads written with l 1.13 in place of 11.3 | circuit, a figure of the model | model_noise, 33.05 to 38.65 nV/rtHz at the four corners |
 | tests/faults/cap_array_n_straps_shifted.patch | the top row of Cin_n units left unconnected | layout | LVS in signoff/cap_array.toml |
-| tests/faults/ph2_dead_time_removed.patch | ph2 rising on the clock on which ph1 falls | logic | logic_failures, 238 |
+| tests/faults/ph2_dead_time_removed.patch | ph2 rising on the clock on which ph1 falls | logic | logic_failures, 285 |
 | tests/faults/track_not_reset.patch | track left out of the reset | logic | logic_reset_unknowns, 12 |
-| tests/faults/join_break_removed.patch | input_join rising on the clock on which the input phases fall, so the break clock is gone | logic | logic_failures, 50 (`signoff sim` of the logic bench on a patched copy of a0fda2d) |
-| tests/faults/plate_join_gates_swapped.patch | plate_join's two gate lines exchanged, so the input plates are joined outside the fast window | circuit | function_tt, 18.438 V/V (`signoff sim` of the step bench at tt on a patched copy of a0fda2d) |
+| tests/faults/join_break_removed.patch | input_join rising on the clock on which the input phases fall, so the break clock is gone | logic | logic_failures, 50 |
+| tests/faults/plate_join_gates_swapped.patch | plate_join's two gate lines exchanged, so the input plates are joined outside the fast window | circuit | function_tt, 18.438 V/V |
 
 ## Layout
 

@@ -42,6 +42,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - With the fast window shortened to 6 periods, fast integrating capacitors of w 3.9 l 3.9 (about 33 fF, a 1.4 times faster rate) made the loop ring after the power-up reset at tt with 0.5 uA planted between the first stage's outputs: the half-period amplitude went from 25.9 mV through zero to −3.3 mV and was still −0.7 mV when rrl_fast fell, no ratio was printed, and 3.0 mVpp of chopping ripple was left at the end of the run. The integrator's pair has about 1.6 pF of gate capacitance at its virtual grounds, so a smaller feedback capacitor makes it slower against the loop. With the input chopper open in the fast window the input's step no longer disturbs the loop there, and the capacitors of w 4.7 l 4.7 (47 fF) converge within the 6 periods to −0.3 mV, so they are kept.
 - With plate_join in the circuit the step bench's ripple before the step read 3.99 and 5.22 mVpp at ss_cold over samples 1 and 2 (`signoff sim` with 2 samples on a0fda2d), against 1.37 and 2.35 mVpp for the same samples before it (on 11f83e6, as on 99a8467). Driving the input chopper from ph1 and ph2 again with the join held off read 3.59 to 4.80 mVpp, dropping the demodulator's hold read 3.46 to 5.17 mVpp and a fast window of 7 periods 4.23 to 5.65 mVpp, so neither the open input nor the hold nor the window's length is the cause. The gain's spread over the two samples went from 0.001 to 0.03 V/V, so plate_join's devices changed the fixed-seed mismatch draws of the other cells, and the new draws find the loop's floor under mismatch above the 5 mVpp row. The row is printed in signoff/pending.
 - Three changes were run against that row (`signoff sim` of the step bench, each change alone on the circuit of 6616161, which is that of a0fda2d, where samples 1 and 2 at ss_cold read 5.22 and 3.99 mVpp). The integrator's input pair at twice the area (w 56 l 7) read 2.91 and 2.84 mVpp on those samples, with 2.58 and 3.03 mV between the two samples of a period. The demodulator's four switches at w 0.84 l 1 read 5.78 and 4.85 mVpp, so their channel charge does not set the floor. The slow integrating capacitors at twice the area (w 89 l 89, about 16 pF), which shrink the step that each edge's pumped charge leaves on the integrator's output, read 1.34 and 0.93 mVpp there, but 0.93 to 7.85 mVpp over samples 1 to 7 at ss_cold and 2.13 to 5.28 mVpp over samples 1 to 4 at tt, and with 0.5 uA planted between the first stage's outputs the start-up bench's chopping ripple stayed above 5 mV until 104.9 us after settle fell at tt (rrl_converge, at most 40 us, against 28.1 us with the capacitors kept), since the slow loop then takes twice as long to remove what the fast window hands over. None of the three is kept, and the row stays in signoff/pending. The draws may not be the whole cause. At tt the 8 samples read 2.65 to 4.75 mVpp before the step on 6616161, every one above the 0.65 to 1.92 mVpp that the same 8 samples read on 99a8467 (both `signoff sim` of the step bench at tt, run side by side on one machine), which a new set of independent draws would rarely give. A scratch copy that kept plate_join's devices, so that the draws stayed, but left them unconnected read 51.7 mVpp at tt sample 1, because the input plates then float in the fast window, so it separates nothing. The cause is open.
+- In the CI run on 0047303 the offset bench's run at 1.2 V left single track-end samples up to 501 mV from their period average at zero input (ss_hot sample 3, adc_deviation_mv, a printed figure that no row holds), and 62 to 501 mV at four of the 8 samples at ss_hot and 410 mV at ff_hot sample 3. The output of ss_hot sample 3 alternates between about +348 and −348 mV from one half period to the next from 10 us on, so the period average, and the offset rows, read 11 uV. The same runs and the step bench read at most 2.9 mV at 0.6 and 0.9 V. The figure read at most 1.0 mV at every common mode in the CI run on 11cf230, so the square wave came with the open input chopper, plate_join or the demodulator's hold. It is listed in signoff/pending, and no fix has been tried yet.
 - A ±40 mV sine at 39 kHz running through the release of rst_n left single samples with a SINAD of 47.2 dB at tt, because the fast integrator followed the sine's curvature in the sense current and froze it when rrl_fast fell. With the input chopper open and the plates joined in the fast window it read 58.1 dB at tt (`signoff sim` of the sine_reset bench, nominal devices). What was left alternated between ph1 and ph2 by 0.68 mV and decayed with the slow rate's time constant of about 0.7 ms, so it came from the output's step when the input chopper closed, which the slow integrator took as an offset. The divider now holds the demodulator in its dead state, with the sense plates joined, for the two periods after rrl_fast falls, and the same run reads 72.6 dB with 0.12 mV of alternation.
 
 ## bias
