@@ -383,4 +383,4 @@ Longer records are make targets outside CI:
 | `make rejection` | supply and core rail rejection at tt, nominal and 8 samples |
 | `make datasheet RUN="CI run on ..." VALUES=.../spec/values.csv` | the generated tables and plots of doc/datasheet.md from a sign-off run |
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. signoff/single_samples.toml holds the sine through reset, whose four runs are the longest of all, so that they start with the main configuration. About three eighths of the cores run it, then the crossings, the tests and the cells' configurations in turn, and the other cores run the main configuration, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on 11cf230), and prints each configuration's wall time and its own wall and CPU time at the end.
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. signoff/single_samples.toml holds the sine through reset, whose four runs are the longest of all, so that they start with the main configuration. About three eighths of the cores run it, then the crossings, the tests and the cells' configurations in turn, and the other cores run the main configuration, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on 0047303), and prints each configuration's wall time and its own wall and CPU time at the end.
