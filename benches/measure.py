@@ -14,6 +14,7 @@ TRANSIENT_COLUMNS = SINE_COLUMNS + ("idd",)
 STARTUP_COLUMNS = TRANSIENT_COLUMNS + ("vgdiff", "vsup", "fast")
 MARGIN_COLUMNS = ("margin_tail", "margin_cascode", "margin_pair_p", "margin_pair_n", "margin_load")
 STEP_COLUMNS = TRANSIENT_COLUMNS + ("vset", "iin_p", "iin_n", "itail") + MARGIN_COLUMNS
+OFFSET_COLUMNS = TRANSIENT_COLUMNS + ("ph2",)
 
 # the pair's common source follows the lower gate for some 0.5 us after each chopper edge
 EDGE_BEFORE = 100e-9
@@ -26,6 +27,9 @@ DEAD_CLOCK = 62.5e-9
 SPIKE_BEFORE = 50e-9
 SPIKE_AFTER = 250e-9
 KICKBACK = 200e-9
+
+# the phases rise with settle out of reset, through the same bridge and output cells
+SETTLE_EDGE = 10e-9
 
 
 class MeasureError(Exception):
@@ -181,6 +185,25 @@ def settle_release(time, settle):
     if level <= 0 or len(falls) == 0 or settle[-1] > level:
         raise MeasureError("settle never falls")
     return float(falls[-1])
+
+
+def check_settle_phases(time, settle, ph1, ph2):
+    """Require ph1 and ph2 both high wherever settle is high, as chop_clock drives them through reset and settle,
+    so that the choppers join their pairs of nodes while the reset switches hold the virtual grounds.
+    The first SETTLE_EDGE after each rise of settle is left out, since the phases rise with it."""
+    level = threshold(settle)
+    if level <= 0:
+        raise MeasureError("settle never rises")
+    held = settle > level
+    for rise in crossings(time, settle, level, "rise"):
+        held &= ~((time >= rise) & (time <= rise + SETTLE_EDGE))
+    for name, phase in (("ph1", ph1), ("ph2", ph2)):
+        low = held & (phase <= level)
+        if np.any(low):
+            start = time[np.argmax(low)]
+            share = np.sum(np.diff(time)[low[:-1]]) / max(np.sum(np.diff(time)[held[:-1]]), 1e-18)
+            raise MeasureError(f"{name} is low while settle is high, from {start * 1e6:.3f} us "
+                               f"({100 * share:.0f}% of the time settle is high)")
 
 
 def chop_periods(time, ph1, release):

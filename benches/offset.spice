@@ -1,13 +1,16 @@
-meiro-chop residual offset at 0.6 and 1.2 V common mode, each run closed by a 20 mV step
+meiro-chop residual offset at one common mode, the run closed by a 20 mV step
 
 .include benches/environment.spice
 .include benches/clock.spice
 .include circuits/meiro_chop.spice
 
+* benches/run_offset.py gives vcm and the record's name, and runs each common mode in its own ngspice
+* process: after alterparam and reset in one process the cosimulated divider keeps its state, and the
+* phases that were high at the end of the last run stay low through the next reset and settle
 * inputs shorted through the idle shunt until the closing step
 * 0.9 v is the step bench, whose transient is this one with a longer record
 * the closing step is read over the two periods that start 7 us after it, past the slowest settling
-.param vcm=0.9 vstep=20m tstep=54.2u tend=70u
+.param vstep=20m tstep=54.2u tend=70u
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -38,20 +41,11 @@ xadc_n outn track vref vdd 0 adc_input
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd)
-foreach level 0.6 1.2
-  alterparam vcm = $level
-  reset
-  run
-  let vtap = v(tap_p) - v(tap_n)
-  let vout = v(outp) - v(outn)
-  let idd = i(vidd)
-  if $level = 0.6
-    wrdata offset_0p6.dat vtap vout ph1 settle track idd
-  end
-  if $level = 1.2
-    wrdata offset_1p2.dat vtap vout ph1 settle track idd
-  end
-end
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(ph2) v(settle) v(track) i(vidd)
+run
+let vtap = v(tap_p) - v(tap_n)
+let vout = v(outp) - v(outn)
+let idd = i(vidd)
+wrdata offset_run.dat vtap vout ph1 ph2 settle track idd
 .endc
 .end

@@ -30,10 +30,11 @@ def zero_input(record, release, periods, step):
 
 
 def offset(name):
-    record = measure.read_record(measure.record_path(f"offset_{name}.dat"))
+    record = measure.read_record(measure.record_path(f"offset_{name}.dat"), measure.OFFSET_COLUMNS)
     time = record["time"]
 
     release = measure.settle_release(time, record["settle"])
+    measure.check_settle_phases(time, record["settle"], record["ph1"], record["ph2"])
     periods = measure.chop_periods(time, record["ph1"], release)
     step = measure.Step(record, release, periods)
     if abs(step.gain - NOMINAL_GAIN) > 0.02 * NOMINAL_GAIN:

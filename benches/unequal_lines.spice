@@ -34,13 +34,13 @@ xadc_n outn track vref vdd 0 adc_input
 .tran 5n {tend} 0 10n
 
 .control
-save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(settle) v(track) i(vidd)
+save v(tap_p) v(tap_n) v(outp) v(outn) v(ph1) v(ph2) v(settle) v(track) i(vidd)
 run
 set wr_singlescale
 set wr_vecnames
 let vtap = v(tap_p) - v(tap_n)
 let vout = v(outp) - v(outn)
 let idd = i(vidd)
-wrdata offset_lines.dat vtap vout ph1 settle track idd
+wrdata offset_lines.dat vtap vout ph1 ph2 settle track idd
 .endc
 .end

@@ -355,3 +355,9 @@ Review of the ripple-reduction loop as built
        failures, ripple_loop); both rows are printed in signoff/pending.
      - ``step.sample_difference_mv`` (at most 0.5 mV, 8 samples, four corners) and
        ``step.ripple_mv`` (rrl_ripple_before, at most 5 mVpp).
+   * - W7
+     - Both common modes ran in one ngspice process, so the cosimulated divider held ph1 low
+       through the 1.2 V reset and settle.
+     - serious
+     - One ngspice process a common mode.
+     - offset post: ph1 and ph2 high while settle is high.

@@ -96,6 +96,63 @@ def test_spoiled_run_fails(signoff_dir, name, column, values, message):
         post_offset.main()
 
 
+# the phases through reset and settle
+
+def settle_end():
+    """Both phases stay high for one clock after settle falls."""
+    return synthetic.RELEASE + synthetic.CLOCK
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("phase, other", [("ph1", "ph2"), ("ph2", "ph1")])
+def test_phase_low_through_settle_fails(signoff_dir, name, phase, other):
+    """One phase output low from the start of the record until settle falls, the other high, as a divider that
+    does not drive that output through reset leaves it."""
+    write_runs(signoff_dir, (0.0, 0.0))
+    record, _ = synthetic.offset_record(0.0)
+    time = record["time"]
+    record[phase] = np.where(time < settle_end(), 0.0, record[phase])
+    synthetic.write_record(signoff_dir / f"offset_{name}.dat", record)
+    with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: {phase} is low while settle is high, "
+                                                   r"from 0.0\d+ us \(100% of the time"):
+        post_offset.main()
+
+
+def one_spoiled_run(folder):
+    """Both runs written clean, and a clean record to spoil with its time."""
+    write_runs(folder, (0.0, 0.0))
+    record, _ = synthetic.offset_record(0.0)
+    return record, record["time"]
+
+
+def judge(folder, name, record, accepted, message):
+    synthetic.write_record(folder / f"offset_{name}.dat", record)
+    if accepted:
+        post_offset.main()
+    else:
+        with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: {message}"):
+            post_offset.main()
+
+
+@pytest.mark.parametrize("start, accepted", [(1e-6, False), (synthetic.RELEASE - 50e-9, False),
+                                             (synthetic.RELEASE + 1e-9, True)])
+def test_phase_dip_in_settle(signoff_dir, start, accepted):
+    """ph2 low for 40 ns from start: inside settle it fails, after settle has fallen it is the phases' own fall."""
+    record, time = one_spoiled_run(signoff_dir)
+    record["ph2"] = np.where((time >= start) & (time < start + 40e-9), 0.0, record["ph2"])
+    judge(signoff_dir, "0p6", record, accepted, "ph2 is low while settle is high")
+
+
+@pytest.mark.parametrize("lag, accepted", [(2e-9, True), (9e-9, True), (30e-9, False)])
+def test_phases_rise_with_settle(signoff_dir, lag, accepted):
+    """Settle rising 20 ns into the record and the phases lag behind it out of reset: within 10 ns is their edge."""
+    record, time = one_spoiled_run(signoff_dir)
+    record["settle"] = np.where(time < 20e-9, 0.0, record["settle"])
+    for phase in ("ph1", "ph2"):
+        record[phase] = np.where(time < 20e-9 + lag, 0.0, record[phase])
+    judge(signoff_dir, "1p2", record, accepted, "ph1 is low while settle is high")
+
+
 def test_ph1_wrong_period_fails(signoff_dir):
     write_runs(signoff_dir, (0.0, 0.0))
     fast, _ = synthetic.step_record(duration=72e-6, clocks=60, step_at=58e-6, tap_step=20e-3, out_step=0.4)
@@ -131,11 +188,11 @@ def test_missing_run_fails(signoff_dir):
         post_offset.main()
 
 
-@pytest.mark.parametrize("column, name", [("vtap", "0p6"), ("track", "1p2")])
+@pytest.mark.parametrize("column, name", [("vtap", "0p6"), ("track", "1p2"), ("ph2", "1p2")])
 def test_without_a_column_fails(signoff_dir, column, name):
     write_runs(signoff_dir, (0.0, 0.0))
     record, _ = synthetic.offset_record(0.0)
-    columns = [entry for entry in measure.TRANSIENT_COLUMNS if entry != column]
+    columns = [entry for entry in measure.OFFSET_COLUMNS if entry != column]
     synthetic.write_record(signoff_dir / f"offset_{name}.dat", record, columns)
     with pytest.raises(measure.MeasureError, match=f"offset_{name}.dat: missing column {column}"):
         post_offset.main()

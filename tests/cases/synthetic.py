@@ -39,6 +39,18 @@ def logic_points(release, stop, clocks=64):
     return settle, ph1
 
 
+def ph2_points(release, stop, clocks=64):
+    """Breakpoints of ph2: high in settle and one clock after it, counts 33 to 63 after."""
+    half = EDGE / 2
+    if release is None:
+        return [(0.0, VDD), (stop, VDD)]
+    points = [(0.0, VDD), (release + CLOCK - half, VDD), (release + CLOCK + half, 0.0)]
+    high = (clocks // 2 - 1) * CLOCK
+    for rise in ph1_rises(release, stop, clocks) + (clocks // 2) * CLOCK:
+        points += [(rise - half, 0.0), (rise + half, VDD), (rise + high - half, VDD), (rise + high + half, 0.0)]
+    return points
+
+
 def track_points(release, stop, clocks=64):
     """ADC track from chop_clock, high for counts 23 to 30 and 55 to 62, low in settle."""
     half = EDGE / 2
@@ -128,6 +140,7 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
     midpoint = step_at + 50e-9
 
     settle_pts, ph1_pts = logic_points(release, duration, clocks)
+    ph2_pts = ph2_points(release, duration, clocks)
     tap_pts = [(0.0, tap_before), (step_at, tap_before), (step_at + 100e-9, tap_before + tap_step),
                (duration, tap_before + tap_step)]
     set_step = tap_step if set_step is None else set_step
@@ -135,7 +148,7 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
     ripple_pts = ripple_points(rises, duration, ripple)
     track_pts = track_points(release, duration, clocks)
     spike_pts = spike_points(track_rises(track_pts), spike)
-    corners = [p[0] for group in (settle_pts, ph1_pts, tap_pts, ripple_pts, spike_pts, track_pts)
+    corners = [p[0] for group in (settle_pts, ph1_pts, ph2_pts, tap_pts, ripple_pts, spike_pts, track_pts)
                for p in group] + [midpoint] + list(rises + PERIOD / 2)
     time = time_grid(duration, corners, seed)
 
@@ -146,6 +159,7 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
         "vtap": evaluate(time, tap_pts),
         "vout": level * (1 + edge_tail(time, rises, tail)) + evaluate(time, ripple_pts) + evaluate(time, spike_pts),
         "ph1": evaluate(time, ph1_pts),
+        "ph2": evaluate(time, ph2_pts),
         "settle": evaluate(time, settle_pts),
         "track": track,
         "idd": idd + idd_swing * (4 * track / VDD - 1),

@@ -77,7 +77,7 @@ Rows of the project's own configuration, in the same run (the ripple-reduction l
 
 The least margin of each part of the stack over the 8 samples, in mV: tail 111.7, 125.1, 130.6 and 92.2 at tt, ss_cold, ss_hot and ff_hot; cascode 99.5, 88.2, 100.2 and 114.2; the pair's worse side 434.4, 263.5, 180.9 and 594.6; the loads 530.0, 578.6, 476.7 and 446.2. The injector takes its current out of the first-stage loads, so the pair's drains sit lower than before the ripple-reduction loop and the pair has more margin, while the cascode has 10 to 17 mV less at tt, ss_cold and ss_hot. Among the locked corners the tail has its least margin at ff_hot and the cascode at ss_cold. Among the crossings below the tail has 84.7 mV at ss with the resistors low and 0 C, and the pair 154.3 mV with the 40 mV step at ss_hot (80.5 mV before the ripple-reduction loop).
 
-The step bench also prints the average current of each sense line, which is the current that the amplifier draws from the Kelvin taps: 108 nA at tt, 121 nA at ss_cold, 121 nA at ss_hot and 96 nA at ff_hot with 20 mV at the taps and nominal devices, out of inp and equal and opposite in inn. It is the chopped charge of Cin, a differential input resistance of 1/(2 fchop Cin), about 190 kOhm. With 200 Ohm on one line and 1 kOhm on the other the offset reads 1.2 to 15 uV (offset_unequal_lines above), against 23 to 34 uV in the CI run on fcfb7fe, before the first stage's outputs were clamped in the dead clock. That current's drop across the difference of the lines would change the gain of the taps' reading rather than its offset, so the offset has another cause, which has not been separated. Route the two sense lines alike.
+The step bench also prints the average current of each sense line, which is the current that the amplifier draws from the Kelvin taps: 108 nA at tt, 121 nA at ss_cold, 121 nA at ss_hot and 96 nA at ff_hot with 20 mV at the taps and nominal devices, out of inp and equal and opposite in inn. It is the chopped charge of Cin, a differential input resistance of 1/(2 fchop Cin), about 190 kOhm. With 200 Ohm on one line and 1 kOhm on the other the offset reads 0.16 to 8.17 uV over the four corners (offset_unequal_lines above), against 23 to 34 uV in the CI run on fcfb7fe, before the first stage's outputs were clamped in the dead clock. That current's drop across the difference of the lines would change the gain of the taps' reading rather than its offset, so the offset has another cause, which has not been separated. Route the two sense lines alike.
 
 With nominal devices at tt the noise and loop benches read the same with and without their DC fixture (`signoff sim` at tt, `--samples 0`, the fixture's lines removed in a scratch copy of each deck, on commit 31ad587, before the cells were drawn): 14.453 nV/rtHz in both, a differential margin of 88.274 and 88.278 degrees, and a CMFB margin of 105.05 degrees in both.
 
@@ -261,7 +261,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | Bench | Deck | Figures |
 |---|---|---|
 | step | benches/step.spice, post benches/post_step.py | gain, settle_us, ripple_mv, ripple_after_mv, sample_error_mv, chopping_ripple_after_mv, sample_difference_mv, idd_ua, adc_gain, tail_ua, headroom_mv (tail, cascode, each pair side, loads), iin_p_na, iin_n_na, tap_step_mv and tap_step_error_pct, and from the two periods before the step the offset bench's vos_uv, adc_offset_uv and adc_deviation_mv at 0.9 V; with vstart and vstep set, the reversal in the crossings, which prints no offset |
-| offset | benches/offset.spice, post benches/post_offset.py | vos_uv at 0.6 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode; 0.9 V is the step bench's transient, which is the same up to the step |
+| offset | command benches/run_offset.py, deck benches/offset.spice run once for each common mode in its own ngspice process, post benches/post_offset.py | vos_uv at 0.6 and 1.2 V, dvos_uv, adc_offset_uv and adc_deviation_mv at each common mode; 0.9 V is the step bench's transient, which is the same up to the step |
 | noise | benches/noise.spice | vn_nv at 250 kHz, with the operating point of its DC fixture |
 | loop | benches/loop.spice | pm_diff_deg, pm_cm_deg and the OTA's open-loop gain ota_gain_db in each held phase, with the operating point of its DC fixture |
 | unequal_lines | benches/unequal_lines.spice, post benches/post_unequal_lines.py | vos_uv at 0.9 V with 200 Ohm on the inp line and 1 kOhm on the inn line |
@@ -279,7 +279,7 @@ rst_n must be held low until the core rail is stable, and pulsed low again after
 | logic | command benches/logic.sh, testbenches rtl/chop_clock_tb.sv (against rtl/chop_clock_reference.sv) and rtl/chop_clock_reset_tb.sv in Icarus | failures, checked, unknowns |
 | flow | command benches/flow.sh, flow/chop_clock/, parser benches/flow_figures.py | setup_slack_ns, hold_slack_ns, violations |
 
-The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, drawn by a digital oscillator through a DAC bridge, whose corners cost fewer time points than those of a pulse source (a sixth less time for a step run at tt, with the same figures), and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads.
+The transient benches drive the amplifier from a core rail through a 1 mOhm metal4 shunt (sky130_fd_pr__res_generic_m4, 1.0001 mOhm at tt, 1.0452 at ss_cold, 1.4547 at ss_hot and 1.0702 at ff_hot in the kit's model), with 200 Ohm and 0.5 pF on each sense line (res_generic_m1 of 1 um by 1550 um, which reads 200 Ohm at tt, 217 Ohm at ss_cold, 296 Ohm at ss_hot and 206 Ohm at ff_hot), and load each output with a 1 pF MIM sampling capacitor through a kit transmission gate that tracks while chop_clock's track output is high and is returned to vdd/2 between tracks (benches/environment.spice). Each bench names the voltage that it wants at the taps, not a current: a set voltage across a replica of the shunt (the same model and size, so the same corner and temperature) draws a current that a current-controlled source copies into the load, so the taps see the named voltage at every corner (20.000 mV for the step at tt and at ss_hot, where a fixed 20 A would give 29.1 mV). The step bench prints the tap step it saw and its distance from the set step, which the row tap_step holds within 2%. The gate's complement comes from a sky130_fd_sc_hd__inv_2 cell in the bench's ADC input. The 16 MHz clock has 1 ns edges, drawn by a digital oscillator through a DAC bridge, whose corners cost fewer time points than those of a pulse source (a sixth less time for a step run at tt, with the same figures), and the divider runs through d_cosim and Verilator, with its outputs buffered by sky130_fd_sc_hd__buf_2 cells (benches/clock.spice). Period averages are taken over whole chopping periods from a ph1 rising edge. The gain is the change of the period-averaged output over the change of the period-averaged differential at the shunt's Kelvin taps. A track-end sample is outp − outn where track falls through half the supply. adc_gain takes the mean of the track-end samples of the two baseline and the two final periods in place of the period averages, over the same tap change, and adc_offset_uv takes the mean of the four track-end samples of the offset window, divided by 20. A post refuses a record in which track does not fall exactly twice in every period that it reads, and the offset post one in which ph1 or ph2 is low while settle is high, since chop_clock holds both high through reset and settle (the first 10 ns after settle rises, where the phases rise behind it, are left out). The offset bench runs each common mode in its own ngspice process, with the same header and so the same mismatch draws: a second run after alterparam and reset in one process starts the cosimulated divider with its last state, and the phases that were high at the end of the first run then stay low through the reset and settle of the second.
 
 ripple_mv is the peak-to-peak output over the two periods before the step, leaving out the 200 ns after each track start (the ADC's kickback). ripple_after_mv is the same over every whole period that starts at least 20 us after the step, and also leaves out each chopper edge, from 50 ns before the dead clock to 250 ns after it, where the feedback chopper reconnecting Cfb pulls the output most of the way to zero for a few ns. sample_error_mv is the largest distance of a single track-end sample from the mean of the output over its own period, over the two periods before the step and the last two after it. sample_difference_mv is the ph1 track-end sample less the ph2 one, averaged over the two periods before the step and, apart, over the periods of ripple_after_mv, and the larger of the two magnitudes. The start-up post reads the ripple-reduction loop from its half-period means: the signed amplitude of each half period is its mean against its two neighbours, rrl_ratio is the ratio of each amplitude to the one before, from the second period after settle falls while both amplitudes are above 1 mV (so a change of sign reads negative). rrl_converge_us is the time from the release of settle to the start of the period from which the chopping ripple stays within 5 mVpp, and a ripple that never settles reads the whole record after release. chopping_ripple_settled_mv is the chopping ripple over the last two periods of the run. The chopping ripple is the peak-to-peak of the part of the output that changes sign from ph1 to ph2, read at the same places in both halves of a period away from the edges and track starts, so that the chopper-edge transient of a held input, alike in both phases, drops out.
 
@@ -373,6 +373,8 @@ On a fresh machine, these two commands do all of the set-up:
 make step    # builds the divider's cosimulation library and runs the step bench at tt
 make test    # makes build/venv, installs the Python packages there and runs the tests of the measurement scripts and the model
 ```
+
+In a chip, chop_clock's outputs reach the amplifier's pins through output cells such as the sky130_fd_sc_hd__buf_2 cells that stand for them in every testbench. The characteristics hold with every output of chop_clock reaching the amplifier's pins together. input_ph1 and input_ph2 arriving later than ph1 and ph2 lower the gain, so the lines are routed with matched delays.
 
 Longer records are make targets outside CI:
 

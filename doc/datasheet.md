@@ -75,7 +75,7 @@ The ripple-reduction loop's integrator is cleared only while rrl_clear is high, 
 
 The input chopper is open while rrl_fast is high, with both of its phases low, and plate_join joins the two Cin input plates, so the loop converges on the amplifier's own offset whatever the taps carry, and the output reads zero. A signal that moves during the fast window would otherwise reach the integrator as the curvature of the sense current and stay frozen in it when rrl_fast falls. The taps drive no current while the plates are joined, because the input chopper is open, and input_join is one clock apart from the input phases on either side. The input chopper closes 24.1 us after settle falls and the output steps to the input. The demodulator stays in its dead state for the two periods after that, with the sense plates joined, so that the loop does not take the step's sense charge for an offset. The samples of the first 10 chopping periods after settle falls (40 us) must be discarded.
 
-While settle is high, both phases are high. The choppers then join their pairs of nodes and the reset switches hold the virtual grounds at vcmi, so every capacitor starts with no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, both are then low for one clock, and ph1 rises on the next clock. The chopper phases reach the amplifier through sky130_fd_sc_hd__buf_2 cells in every testbench, which stand for the output cells of the routed divider.
+While settle is high, both phases are high. The choppers then join their pairs of nodes and the reset switches hold the virtual grounds at vcmi, so every capacitor starts with no differential charge when the loop closes. Settle falls first, both phases stay high for one more clock, both are then low for one clock, and ph1 rises on the next clock. The chopper phases reach the amplifier through sky130_fd_sc_hd__buf_2 cells in every testbench, which stand for the output cells of the routed divider. The characteristics hold with every output of chop_clock reaching the amplifier's pins together. input_ph1 and input_ph2 arriving later than ph1 and ph2 lower the gain, so the lines are routed with matched delays.
 
 ## Operating conditions
 
@@ -310,7 +310,7 @@ rst_n must be held low until vdd and the core rail are stable, and must be pulse
 
 ### Input current and sense-line routing
 
-The amplifier draws the chopped charge of Cin from the taps in proportion to the signal. Its differential input resistance is 1/(2 fchop Cin), about 190 kOhm with Cin of 10.5 pF, and 20 mV at the taps draws 108 nA at tt (121, 121 and 96 nA at ss_cold, ss_hot and ff_hot), out of inp and equal and opposite into inn (CI run on 8c12edb). The tap voltage is what the amplifier measures, so this current matters only through the resistance of the sense lines. With 200 Ohm on the inp line and 1 kOhm on the inn line the residual offset is 1.2 to 15 uV (`offset_unequal_lines` above), against 23 to 34 uV before the first stage's outputs were clamped in the dead clock. The input current alone would move the taps' reading by its own drop across the difference of the lines, a gain error rather than an offset, so the offset has another cause, which is not separated. The two sense lines must therefore be routed alike, in the same layer, width and length, from taps placed symmetrically on the shunt. The characteristics assume 200 Ohm and 0.5 pF on each line.
+The amplifier draws the chopped charge of Cin from the taps in proportion to the signal. Its differential input resistance is 1/(2 fchop Cin), about 190 kOhm with Cin of 10.5 pF, and 20 mV at the taps draws 108 nA at tt (121, 121 and 96 nA at ss_cold, ss_hot and ff_hot), out of inp and equal and opposite into inn (CI run on 8c12edb). The tap voltage is what the amplifier measures, so this current matters only through the resistance of the sense lines. With 200 Ohm on the inp line and 1 kOhm on the inn line the residual offset is 0.16 to 8.17 uV over the four corners (`offset_unequal_lines` above), against 23 to 34 uV before the first stage's outputs were clamped in the dead clock. The input current alone would move the taps' reading by its own drop across the difference of the lines, a gain error rather than an offset, so the offset has another cause, which is not separated. The two sense lines must therefore be routed alike, in the same layer, width and length, from taps placed symmetrically on the shunt. The characteristics assume 200 Ohm and 0.5 pF on each line.
 
 ### Shunt temperature coefficient
 

@@ -42,7 +42,6 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - With the fast window shortened to 6 periods, fast integrating capacitors of w 3.9 l 3.9 (about 33 fF, a 1.4 times faster rate) made the loop ring after the power-up reset at tt with 0.5 uA planted between the first stage's outputs: the half-period amplitude went from 25.9 mV through zero to −3.3 mV and was still −0.7 mV when rrl_fast fell, no ratio was printed, and 3.0 mVpp of chopping ripple was left at the end of the run. The integrator's pair has about 1.6 pF of gate capacitance at its virtual grounds, so a smaller feedback capacitor makes it slower against the loop. With the input chopper open in the fast window the input's step no longer disturbs the loop there, and the capacitors of w 4.7 l 4.7 (47 fF) converge within the 6 periods to −0.3 mV, so they are kept.
 - With plate_join in the circuit the step bench's ripple before the step read 3.99 and 5.22 mVpp at ss_cold over samples 1 and 2 (`signoff sim` with 2 samples on a0fda2d), against 1.37 and 2.35 mVpp for the same samples before it (on 11f83e6, as on 99a8467). Driving the input chopper from ph1 and ph2 again with the join held off read 3.59 to 4.80 mVpp, dropping the demodulator's hold read 3.46 to 5.17 mVpp and a fast window of 7 periods 4.23 to 5.65 mVpp, so neither the open input nor the hold nor the window's length is the cause. The gain's spread over the two samples went from 0.001 to 0.03 V/V, so plate_join's devices changed the fixed-seed mismatch draws of the other cells, and the new draws find the loop's floor under mismatch above the 5 mVpp row. The row is printed in signoff/pending.
 - Three changes were run against that row (`signoff sim` of the step bench, each change alone on the circuit of 6616161, which is that of a0fda2d, where samples 1 and 2 at ss_cold read 5.22 and 3.99 mVpp). The integrator's input pair at twice the area (w 56 l 7) read 2.91 and 2.84 mVpp on those samples, with 2.58 and 3.03 mV between the two samples of a period. The demodulator's four switches at w 0.84 l 1 read 5.78 and 4.85 mVpp, so their channel charge does not set the floor. The slow integrating capacitors at twice the area (w 89 l 89, about 16 pF), which shrink the step that each edge's pumped charge leaves on the integrator's output, read 1.34 and 0.93 mVpp there, but 0.93 to 7.85 mVpp over samples 1 to 7 at ss_cold and 2.13 to 5.28 mVpp over samples 1 to 4 at tt, and with 0.5 uA planted between the first stage's outputs the start-up bench's chopping ripple stayed above 5 mV until 104.9 us after settle fell at tt (rrl_converge, at most 40 us, against 28.1 us with the capacitors kept), since the slow loop then takes twice as long to remove what the fast window hands over. None of the three is kept, and the row stays in signoff/pending. The draws may not be the whole cause. At tt the 8 samples read 2.65 to 4.75 mVpp before the step on 6616161, every one above the 0.65 to 1.92 mVpp that the same 8 samples read on 99a8467 (both `signoff sim` of the step bench at tt, run side by side on one machine), which a new set of independent draws would rarely give. A scratch copy that kept plate_join's devices, so that the draws stayed, but left them unconnected read 51.7 mVpp at tt sample 1, because the input plates then float in the fast window, so it separates nothing. The cause is open.
-- In the CI run on 0047303 the offset bench's run at 1.2 V left single track-end samples up to 501 mV from their period average at zero input (ss_hot sample 3, adc_deviation_mv, a printed figure that no row holds), and 62 to 501 mV at four of the 8 samples at ss_hot and 410 mV at ff_hot sample 3. The output of ss_hot sample 3 alternates between about +348 and −348 mV from one half period to the next from 10 us on, so the period average, and the offset rows, read 11 uV. The same runs and the step bench read at most 2.9 mV at 0.6 and 0.9 V. The figure read at most 1.0 mV at every common mode in the CI run on 11cf230, so the square wave came with the open input chopper, plate_join or the demodulator's hold. It is listed in signoff/pending, and no fix has been tried yet.
 - A ±40 mV sine at 39 kHz running through the release of rst_n left single samples with a SINAD of 47.2 dB at tt, because the fast integrator followed the sine's curvature in the sense current and froze it when rrl_fast fell. With the input chopper open and the plates joined in the fast window it read 58.1 dB at tt (`signoff sim` of the sine_reset bench, nominal devices). What was left alternated between ph1 and ph2 by 0.68 mV and decayed with the slow rate's time constant of about 0.7 ms, so it came from the output's step when the input chopper closed, which the slow integrator took as an offset. The divider now holds the demodulator in its dead state, with the sense plates joined, for the two periods after rrl_fast falls, and the same run reads 72.6 dB with 0.12 mV of alternation.
 
 ## bias
@@ -62,6 +61,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The start-up post first took the ripple-reduction loop's convergence from the plain ripple of each half period. With 20 mV held at the taps that includes the chopper-edge transient, alike in both phases, which at ss_cold alone is about 4 mVpp, so the ripple never stayed within 5 mVpp there (sign-off run of the main configuration on the working tree). The post now reads the chopping ripple, the part that changes sign from ph1 to ph2. Its ratios first came from the step of the half-period means from two periods after release, and with 0.5 uA planted the amplitude fell under 1 mV within two or three half periods, so no run printed three. With 1 uA planted the ratios read up to 1.47 and the chopping ripple at ff_hot stayed near 5 mVpp after the fast window, because the integrator's finite gain (about 110) leaves an input offset in proportion to the correction it holds, so the loop converges to a level rather than to zero. The ratios now start in the second period after release, take each half period's mean against both neighbours, which also drops a linear drift of the main loop's settling, and are read against the mean of the last two amplitudes of the fast window, with 0.5 uA planted.
 - The full-scale sine's SINAD at ss_cold fell to 62.9 dB for the means of each period's two samples and 58.2 dB for the single samples (`make sinad` on commit 11cf230). The residual against a fitted sine was within 0.17 mV in every period but the first three, which held up to 3.8 mV: the sinad post's window started 20 us after settle falls, inside the ripple-reduction loop's fast window of 32 us, where the loop still follows the signal and then switches to its slow capacitors. The window now starts 40 us after settle falls, as the offset rows' does, and the record is 20 us longer, which gives 81.2 dB for the means and 60.3 dB for the single samples (`make sinad` on commit 70807ec). The single samples still carry ±0.54 mV of chopping ripple there, which is not fixed.
 - With the input chopper open in the fast window the start-up post printed no rrl_ratio at tt with 0.5 uA planted. It read the ratios from the second period after release, to leave out the input's step at release, and the loop, no longer disturbed by that step, had brought the amplitude under the 1 mV floor of the reading after two more half periods. The ratios are now read from the first period after release, where the output no longer steps, and read 0.57 and 0.45 at tt.
+- In the CI run on 0047303 the offset bench's run at 1.2 V left single track-end samples up to 501 mV from their period average at zero input (ss_hot sample 3, adc_deviation_mv), a square wave of about ±348 mV in phase with the chopping, and an offset of 11.07 uV there. The cause was the bench, not the amplifier. It ran 0.6 and then 1.2 V in one ngspice process (alterparam, reset, run), and in the second run the cosimulated divider started from its last state, so ph1 and input_ph1, which were high when the first run ended, stayed low through reset and settle while ph2 and input_ph2 rose. The choppers were never joined in settle, the reset ended with differential charge on the virtual grounds, and the output carried it for the pseudo-resistors' time constant. The offset post now refuses a record in which ph1 or ph2 is low while settle is high, and refused the 1.2 V record of the old deck at tt ("ph1 is low while settle is high, from 0.012 us"). The bench now runs each common mode in its own ngspice process with the same header, and the 0.6 V record at tt is the same byte for byte as the first run of the old deck. ss_hot sample 3 now reads 2.37 and 1.70 uV at 0.6 and 1.2 V, with single samples within 1.24 mV of their period average (`signoff sim` of the offset bench at ss_hot, 3 samples).
 
 ## layout
 
