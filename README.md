@@ -23,14 +23,14 @@ The transfer is outp − outn = +20 (inp − inn), with inp on the rail side of 
 
 ## Results
 
-The figures below come from one run of .ci/run on commit 0047303 in a clean clone with an empty HOME (the CI run on 0047303). Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb, the ripple-reduction loop's three cells and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over both common modes as well). Every locked row is met. The run ended SIGNOFF OPEN, because four rows of the project's own (rrl_ripple_before, rrl_ripple_after, rrl_sample_error and rrl_sample_difference, under Ripple-reduction loop and Single samples through reset below) and two stretch rows are missed, and all stand in signoff/pending with their reasons.
+The figures below come from one run of .ci/run on commit 409f7fb in a clean clone with an empty HOME (the CI run on 409f7fb). Every figure of that run outside the offset bench is the same as in the CI run on 0047303, which the later sections name. Its `signoff run signoff/meiro_chop.toml` simulates the whole amplifier at transistor level, with the clock divider in ngspice through d_cosim, at the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C). The chopper, input_pair and cap_array are simulated from the netlists that Magic extracts from their drawn cells, all three together in one circuit; input_bias, ota, cmfb, the ripple-reduction loop's three cells and bias are simulated from their SPICE netlists, which is why signoff's table calls every row "met on the schematic". Rows with samples hold the least and greatest of 8 fixed-seed mismatch samples at each corner (for offset, over both common modes as well). Every locked row is met. The run ended SIGNOFF OPEN, because four rows of the project's own (rrl_ripple_before, rrl_ripple_after, rrl_sample_error and rrl_sample_difference, under Ripple-reduction loop and Single samples through reset below) and one stretch row (rrl_ripple_before_stretch) are missed, and all stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Gain, nominal devices (function_tt, function) | 19.6 to 20.4 V/V | 19.932 | 19.875 | 19.843 | 19.951 | met |
 | Gain, 8 samples (gain) | 19.6 to 20.4 V/V | 19.921 to 19.934 | 19.836 to 19.896 | 19.820 to 19.860 | 19.940 to 19.954 | met |
-| Residual input offset at 0.6 and 1.2 V, 8 samples (offset) | at most 50 uV | 5.33 | 7.44 | 11.07 | 5.56 | met |
-| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 0.50 | 3.90 | 13.44 | 5.68 | met |
+| Residual input offset at 0.6 and 1.2 V, 8 samples (offset) | at most 50 uV | 5.26 | 6.60 | 7.24 | 5.58 | met |
+| Offset change from 0.6 to 1.2 V common mode, 8 samples (cmrr) | at most 60 uV | 0.27 | 3.06 | 0.67 | 0.12 | met |
 | Input noise at 250 kHz, estimate, 8 samples (noise) | at most 30 nV/rtHz | 16.18 | 15.49 | 19.98 | 19.53 | met |
 | Period-averaged settling to 1%, 8 samples (settling) | at most 20 us | 3.00 | 3.00 | 7.00 | 3.00 | met |
 | Supply current (supply_current) | at most 450 uA | 186.9 | | | | met; the row judges tt |
@@ -38,7 +38,7 @@ The figures below come from one run of .ci/run on commit 0047303 in a clean clon
 | Phase margin, CMFB loop, both phases, 8 samples (phase_margin_cm) | at least 45 deg | 91.89 | 93.05 | 94.35 | 91.29 | met |
 | Start-up from the supply ramp (startup) | at most 100 us | 37.26 | 37.26 | 37.26 | 37.26 | met |
 | Output ripple, nominal devices (ripple, stretch) | at most 20 mV | 0.08 | | | | met |
-| Residual offset, stretch (offset_10uv) | at most 10 uV | 5.33 | 7.44 | 11.07 | 5.56 | missed at ss_hot (1 of 64 values above 10 uV), printed in signoff/pending |
+| Residual offset, stretch (offset_10uv) | at most 10 uV | 5.26 | 6.60 | 7.24 | 5.58 | met |
 | Dynamic range, ±40 mV sine over the noise in 40 kHz, model (dynamic_range) | at least 66 dB | 79.23 | 79.58 | 77.39 | 77.65 | met |
 | Model's noise floor against the transistor estimate (model_agreement) | at most 15% | 1.12 | | | | met; the row judges tt |
 
@@ -68,7 +68,7 @@ Rows of the project's own configuration, in the same run (the ripple-reduction l
 | offset_unequal_lines, 200 Ohm on the inp line and 1 kOhm on the inn line, 0.9 V, nominal devices | at most 50 uV | 0.16 | 8.17 | 0.90 | 2.89 | met |
 | rail_move_gain, gain after a rail move and a new reset | 19.6 to 20.4 V/V | 19.90 | 19.94 | 19.86 | 19.93 | met |
 | adc_gain, gain of the mean of each period's two track-end samples, 8 samples | 19.6 to 20.4 V/V | 20.08 | 20.05 to 20.07 | 20.05 to 20.07 | 20.10 | met |
-| adc_offset, offset of the track-end samples at 0.6 and 1.2 V, 8 samples | at most 50 uV | 5.73 | 7.98 | 13.19 | 11.37 | met |
+| adc_offset, offset of the track-end samples at 0.6 and 1.2 V, 8 samples | at most 50 uV | 5.59 | 5.83 | 7.34 | 5.78 | met |
 | offset_mid, residual input offset at 0.9 V from the step bench's two periods before its step, 8 samples | at most 50 uV | 5.28 | 6.04 | 7.29 | 5.64 | met |
 | offset_mid_10uv, the same, stretch | at most 10 uV | 5.28 | 6.04 | 7.29 | 5.64 | met |
 | adc_offset_mid, offset of the track-end samples at 0.9 V, same runs | at most 50 uV | 5.62 | 5.72 | 7.45 | 5.79 | met |
@@ -91,7 +91,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ### Crossings
 
-signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh, and a reversal of the taps from +40 to −40 mV at ss_hot and ff_lv_hot_rlow. In the CI run on 0047303 it ended SIGNOFF OPEN, with the reversal's ripple missed and printed in signoff/pending:
+signoff/crossings.toml runs the short benches with nominal devices, and the extracted cells, at seven crossings of the specification's ranges that the locked corners leave out: ss at 1.62 V and 105 C with resistors and capacitors low (ss_hot_rlow), ff at 1.62 V and 105 C low and high (ff_lv_hot_rlow, ff_lv_hot_rhigh), tt at 1.62 V and 105 C (tt_lv_hot), ss at 1.62 V and 0 C low (ss_cold_rlow), ss at 1.98 V and 0 C high (ss_hv_cold_rhigh) and ff at 1.98 V and 0 C low (ff_hv_cold_rlow). It also runs the step with a 40 mV input, the full scale, at ss_hot and ff_lv_hot_rhigh, and a reversal of the taps from +40 to −40 mV at ss_hot and ff_lv_hot_rlow. In the CI run on 409f7fb it ended SIGNOFF OPEN, with the reversal's ripple missed and printed in signoff/pending (the same figures as in the CI run on 0047303):
 
 | Row | Limit | Worst over the seven crossings |
 |---|---|---|
@@ -103,7 +103,7 @@ signoff/crossings.toml runs the short benches with nominal devices, and the extr
 | phase margins, differential and CMFB | at least 60 and 45 deg | 88.62 and 87.14 |
 | ota_gain | at least 80 dB | 87.09 (ff_lv_hot_rhigh) |
 | startup | at most 100 us | 37.26 |
-| vg_path_min | 0.3 to 3 GOhm | 0.70 to 1.12 |
+| vg_path_min | 0.3 to 3 GOhm | 0.61 (ff_hv_cold_rlow) to 1.12 (ss_hot_rlow) |
 | reversal_gain, +40 to −40 mV | 19.6 to 20.4 V/V | 19.82 (ss_hot), 19.90 (ff_lv_hot_rlow) |
 | reversal_ripple, from 20 us after the reversal | at most 5 mVpp | 9.74 (ss_hot), 7.80 (ff_lv_hot_rlow), missed |
 
@@ -111,20 +111,20 @@ The full-scale gain at ss_hot reads 19.82 in the CI run on 0047303, against 19.7
 
 ### ADC samples
 
-The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 0047303, except the SINAD, which is from `make sinad` on commit 70807ec (the same circuits, with the sine bench's window moved after the loop's fast window).
+The ADC reads the amplifier at the falling edges of chop_clock's track output. The figures are from the CI run on 409f7fb, except the SINAD, which is from `make sinad` on commit 70807ec (the same circuits, with the sine bench's window moved after the loop's fast window).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Period-averaged gain, nominal devices | 19.932 | 19.875 | 19.843 | 19.951 |
 | Gain of the track-end samples (adc_gain), nominal devices | 20.083 | 20.062 | 20.058 | 20.103 |
 | Single sample from its period average at zero input (adc_deviation_mv), 8 samples at 0.6 and 0.9 V | 1.0 to 2.2 mV | 1.3 to 2.9 mV | 0.7 to 1.9 mV | 1.2 to 2.6 mV |
-| The same at 1.2 V, 8 samples | 0.2 to 2.6 mV | 3.7 to 23.5 mV | 0.9 to 501 mV | 0.5 to 410 mV |
+| The same at 1.2 V, 8 samples | 1.0 to 2.3 mV | 1.2 to 2.7 mV | 0.6 to 2.0 mV | 1.1 to 2.8 mV |
 | Single sample from its period average around the 20 mV step (step.sample_error_mv), 8 samples | 3.74 to 5.62 mV | 4.80 to 7.31 mV | 4.83 to 6.72 mV | 3.99 to 6.01 mV |
 | SINAD of the means of each period's two samples, 29.3 kHz sine of 40.5 mV peak at the taps, nominal devices | | 81.2 dB | | |
 | SINAD of the single samples, same run | | 60.3 dB | | |
 | Largest single sample in that run | | 0.80 V | | |
 
-Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); the loop brought that to 1.0 mV at most in the CI run on 11cf230. In the CI run on 0047303 the run at 1.2 V leaves a square wave of about ±350 mV in phase with the chopping at ss_hot sample 3, and single samples up to 501 mV from the period average, which no row holds yet; it is listed in signoff/pending and in Design failures, and single samples must not be used at 1.2 V until it is fixed. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. That run predates the open input chopper of the fast window, and the loop had converged while the sine was moving, which froze that ripple in for the slow rate to remove, as the sine through reset shows. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
+Before the ripple-reduction loop a single sample at zero input sat up to 25.2 mV from its period average (CI run on fcfb7fe); in the CI run on 409f7fb it is at most 2.9 mV over the 8 samples, the four corners and the three common modes. With a signal, single samples and the mean of a period's two samples both carry the chopper-edge residual, which has the same sign in both phases. It starts in the dead clock, where the opening input and feedback choppers leave vg_p − vg_n near 10 mV for 62.5 ns. The first stage, cut off from the second by the output chopper, used to integrate that error, and the output then carried about 19 mV that decayed with the loop's time constant, so 7% of it was left at the track end. The first stage's outputs are now shorted in the dead clock, which left a third of that transient (Design failures, ota). The residual is budgeted as a gain error of the samples. The full-scale sine's SINAD at ss_cold reads 81.2 dB for the means and 60.3 dB for the single samples, against 77.3 and 75.1 dB before the loop and the clamp (`make sinad` on commit e1414f1). The single samples lose to one component: the ph1 samples sit 0.54 mV above and the ph2 samples 0.54 mV below the sine fitted to them, a chopping ripple with nominal devices. That run predates the open input chopper of the fast window, and the loop had converged while the sine was moving, which froze that ripple in for the slow rate to remove, as the sine through reset shows. Against the period-averaged gain, which the feedback chopper's reconnection spikes also move, the sampled gain differs by +0.8% at tt, +1.0% at ss_cold, +1.1% at ss_hot and +0.8% at ff_hot, and adc_gain holds it within the specification's 2% at every corner.
 
 ### Ripple-reduction loop
 
@@ -298,7 +298,7 @@ Run time of each run at tt in the CI run on 0047303, from the start of the run t
 | Bench | Run time (s) |
 |---|---|
 | step (86 us) | 337 |
-| offset (two transients of 70 us in one run) | 298 |
+| offset (two transients of 70 us) | 298 |
 | startup (160 us) | 326 |
 | rail_move (116 us) | 326 |
 | unequal_lines (78 us) | 220 |
@@ -308,7 +308,7 @@ The same runs took 108, 211, 159, 141 and 92 s in the CI run on 11cf230 on anoth
 
 Three changes cut the simulated work. The offset bench runs 0.6 and 1.2 V only, because its 0.9 V transient is the step bench's up to the step: the records of both benches at tt, samples 1 and 2, are identical point for point up to 70 us, and the step bench prints the same vos_uv, adc_offset_uv and adc_deviation_mv for 0.9 V (0.31273 and 1.22857 uV from both posts). The bench clock comes from a digital oscillator through a DAC bridge with the pulse source's 1 ns edges, which takes a step run at tt from 147 to 122 s, run side by side (28,502 time points against 49,059). Over the 9 runs of the step bench at tt every figure moved by less than 0.02 mV, 0.001 V/V or 0.3 ns, and the start-up bench at tt read the same t_us (37.262 us), rrl_converge_us (28.125 us) and rrl_ratio (0.447 to 0.570) with both clocks (`signoff sim` of each bench on 6616161 and on the change). A time-step limit of 20 ns in place of 10 ns took 9% fewer time points with the new clock and no less time, so it is not used, and a start-up record of 124 us in place of 160 us was dropped, because rrl_ripple_full_scale, read over the record's last two periods, moved from 0.25 to 2.31 mVpp at tt. The sine through reset runs in signoff/single_samples.toml, because the main configuration starts the project's rows after every locked row, so its four longest runs would start last.
 
-.ci/run shares the cores by `signoff run -j` alone and never by priority, so no run can starve whatever the load. Three eighths of the cores (three of eight) run signoff/single_samples.toml, then the crossings, the tests and the three cells' configurations in turn, and the rest run the main configuration. In the CI run on 0047303, in a clean clone with an empty HOME on the 8-core machine, .ci/run took 5,947 s (99 min) of wall time and 38,806 s of user CPU time. signoff/meiro_chop.toml took 5,915 s at `-j 5` (5,176 s of rows and 738 s of planted faults), signoff/single_samples.toml 3,269 s at `-j 3`, the crossings 1,814 s, the tests 150 s and the cells' configurations 29, 10 and 19 s. The CI run on 6616161, before these changes, did not finish within the 120 minutes of CI. The main configuration is the longest part, and CI on a slower day or on fewer cores can exceed its limit; the cut of a third that the next work asks for is not yet reached.
+.ci/run shares the cores by `signoff run -j` alone and never by priority, so no run can starve whatever the load. Three eighths of the cores (three of eight) run signoff/single_samples.toml, then the crossings, the tests and the three cells' configurations in turn, and the rest run the main configuration. In the CI run on 0047303, in a clean clone with an empty HOME on the 8-core machine, .ci/run took 5,947 s (99 min) of wall time and 38,806 s of user CPU time. signoff/meiro_chop.toml took 5,915 s at `-j 5` (5,176 s of rows and 738 s of planted faults), signoff/single_samples.toml 3,269 s at `-j 3`, the crossings 1,814 s, the tests 150 s and the cells' configurations 29, 10 and 19 s. In the CI run on 409f7fb, on the same machine on another day with the same simulated transients, .ci/run took 3,279 s (55 min) of wall time and 18,969 s of user CPU time, signoff/meiro_chop.toml 3,253 s (703 s of them planted faults), signoff/single_samples.toml 1,431 s, the crossings 914 s and the tests 139 s. This machine's speed varies by half between days, so the two runs' times measure no change of the project. The CI run on 6616161, before these changes, did not finish within the 120 minutes of CI. The main configuration is the longest part, and CI on a slower day or on fewer cores can exceed its limit; the cut of a third that the next work asks for is not yet reached.
 
 ### Planted faults
 
@@ -385,4 +385,4 @@ Longer records are make targets outside CI:
 | `make rejection` | supply and core rail rejection at tt, nominal and 8 samples |
 | `make datasheet RUN="CI run on ..." VALUES=.../spec/values.csv` | the generated tables and plots of doc/datasheet.md from a sign-off run |
 
-The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. signoff/single_samples.toml holds the sine through reset, whose four runs are the longest of all, so that they start with the main configuration. About three eighths of the cores run it, then the crossings, the tests and the cells' configurations in turn, and the other cores run the main configuration, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI run on 0047303), and prints each configuration's wall time and its own wall and CPU time at the end.
+The whole sign-off is `signoff run signoff/meiro_chop.toml`, and CI (.ci/run) builds everything, draws the cells (`make layout`, which needs Magic), runs the sign-off of every configuration in signoff/, prints signoff/pending and runs `make test`. signoff/single_samples.toml holds the sine through reset, whose four runs are the longest of all, so that they start with the main configuration. About three eighths of the cores run it, then the crossings, the tests and the cells' configurations in turn, and the other cores run the main configuration, each `signoff run` with its own `-j`, so that no run waits on a priority. CI passes with the minimal environment `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT bash .ci/run`, where the first python3 on PATH is the system's (the CI runs on 0047303 and 409f7fb), and prints each configuration's wall time and its own wall and CPU time at the end.

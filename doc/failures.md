@@ -61,7 +61,7 @@ Each entry names the failure as it was met in simulation, its cause and the fix 
 - The start-up post first took the ripple-reduction loop's convergence from the plain ripple of each half period. With 20 mV held at the taps that includes the chopper-edge transient, alike in both phases, which at ss_cold alone is about 4 mVpp, so the ripple never stayed within 5 mVpp there (sign-off run of the main configuration on the working tree). The post now reads the chopping ripple, the part that changes sign from ph1 to ph2. Its ratios first came from the step of the half-period means from two periods after release, and with 0.5 uA planted the amplitude fell under 1 mV within two or three half periods, so no run printed three. With 1 uA planted the ratios read up to 1.47 and the chopping ripple at ff_hot stayed near 5 mVpp after the fast window, because the integrator's finite gain (about 110) leaves an input offset in proportion to the correction it holds, so the loop converges to a level rather than to zero. The ratios now start in the second period after release, take each half period's mean against both neighbours, which also drops a linear drift of the main loop's settling, and are read against the mean of the last two amplitudes of the fast window, with 0.5 uA planted.
 - The full-scale sine's SINAD at ss_cold fell to 62.9 dB for the means of each period's two samples and 58.2 dB for the single samples (`make sinad` on commit 11cf230). The residual against a fitted sine was within 0.17 mV in every period but the first three, which held up to 3.8 mV: the sinad post's window started 20 us after settle falls, inside the ripple-reduction loop's fast window of 32 us, where the loop still follows the signal and then switches to its slow capacitors. The window now starts 40 us after settle falls, as the offset rows' does, and the record is 20 us longer, which gives 81.2 dB for the means and 60.3 dB for the single samples (`make sinad` on commit 70807ec). The single samples still carry ±0.54 mV of chopping ripple there, which is not fixed.
 - With the input chopper open in the fast window the start-up post printed no rrl_ratio at tt with 0.5 uA planted. It read the ratios from the second period after release, to leave out the input's step at release, and the loop, no longer disturbed by that step, had brought the amplitude under the 1 mV floor of the reading after two more half periods. The ratios are now read from the first period after release, where the output no longer steps, and read 0.57 and 0.45 at tt.
-- In the CI run on 0047303 the offset bench's run at 1.2 V left single track-end samples up to 501 mV from their period average at zero input (ss_hot sample 3, adc_deviation_mv), a square wave of about ±348 mV in phase with the chopping, and an offset of 11.07 uV there. The cause was the bench, not the amplifier. It ran 0.6 and then 1.2 V in one ngspice process (alterparam, reset, run), and in the second run the cosimulated divider started from its last state, so ph1 and input_ph1, which were high when the first run ended, stayed low through reset and settle while ph2 and input_ph2 rose. The choppers were never joined in settle, the reset ended with differential charge on the virtual grounds, and the output carried it for the pseudo-resistors' time constant. The offset post now refuses a record in which ph1 or ph2 is low while settle is high, and refused the 1.2 V record of the old deck at tt ("ph1 is low while settle is high, from 0.012 us"). The bench now runs each common mode in its own ngspice process with the same header, and the 0.6 V record at tt is the same byte for byte as the first run of the old deck. ss_hot sample 3 now reads 2.37 and 1.70 uV at 0.6 and 1.2 V, with single samples within 1.24 mV of their period average (`signoff sim` of the offset bench at ss_hot, 3 samples).
+- In the CI run on 0047303 the offset bench's run at 1.2 V left single track-end samples up to 501 mV from their period average at zero input (ss_hot sample 3, adc_deviation_mv), a square wave of about ±348 mV in phase with the chopping, and an offset of 11.07 uV there. The cause was the bench, not the amplifier. It ran 0.6 and then 1.2 V in one ngspice process (alterparam, reset, run), and in the second run the cosimulated divider started from its last state, so ph1 and input_ph1, which were high when the first run ended, stayed low through reset and settle while ph2 and input_ph2 rose. The choppers were never joined in settle, the reset ended with differential charge on the virtual grounds, and the output carried it for the pseudo-resistors' time constant. The offset post now refuses a record in which ph1 or ph2 is low while settle is high, and refused the 1.2 V record of the old deck at tt ("ph1 is low while settle is high, from 0.012 us"). The bench now runs each common mode in its own ngspice process with the same header, and the 0.6 V record at tt is the same byte for byte as the first run of the old deck. ss_hot sample 3 now reads 2.37 and 1.70 uV at 0.6 and 1.2 V, with single samples within 1.24 mV of their period average (`signoff sim` of the offset bench at ss_hot, 3 samples), and in the CI run on 409f7fb the runs at 1.2 V keep single samples within 2.8 mV of their period average and the offset within 7.24 uV at every corner.
 
 ## layout
 
