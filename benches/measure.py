@@ -443,10 +443,11 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run(main):
+def run(main, errors=()):
+    """Run a script's main; a MeasureError, or one of the other errors given, ends it with one line and exit 1."""
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, *errors) as error:
         script = os.path.basename(sys.argv[0])
         print(f"{script}: {error}", file=sys.stderr)
         sys.exit(1)

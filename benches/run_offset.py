@@ -3,7 +3,6 @@
 signoff runs this as a command bench at each corner and sample; every run of the deck takes the same header, and so
 the same seed and mismatch draws."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -29,16 +28,10 @@ def main():
     environment = signoff_environment()
     folder = Path(environment["SIGNOFF_DIR"])
     for name, common_mode in post_offset.RUNS:
-        record = folder / f"offset_{name}.dat"
-        if record.exists():
-            record.unlink()
+        (folder / f"offset_{name}.dat").unlink(missing_ok=True)
         run(f"offset_{name}", deck(environment, name, common_mode), folder)
     post_offset.main()
 
 
 if __name__ == "__main__":
-    try:
-        measure.run(main)
-    except SimulationError as error:
-        print(f"{os.path.basename(sys.argv[0])}: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, (SimulationError,))

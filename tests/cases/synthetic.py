@@ -28,25 +28,22 @@ def logic_points(release, stop, clocks=64):
     """Breakpoints of settle and ph1 (high in settle, counts 1 to 31 after).
 
     Every edge is centred on its nominal time, where it crosses half the supply."""
-    half = EDGE / 2
     if release is None:
-        return [(0.0, VDD), (stop, VDD)], [(0.0, VDD), (stop, VDD)]
+        return [(0.0, VDD), (stop, VDD)], phase_points(release, stop, clocks)
+    half = EDGE / 2
     settle = [(0.0, VDD), (release - half, VDD), (release + half, 0.0)]
-    ph1 = [(0.0, VDD), (release + CLOCK - half, VDD), (release + CLOCK + half, 0.0)]
-    high = (clocks // 2 - 1) * CLOCK
-    for rise in ph1_rises(release, stop, clocks):
-        ph1 += [(rise - half, 0.0), (rise + half, VDD), (rise + high - half, VDD), (rise + high + half, 0.0)]
-    return settle, ph1
+    return settle, phase_points(release, stop, clocks)
 
 
-def ph2_points(release, stop, clocks=64):
-    """Breakpoints of ph2: high in settle and one clock after it, counts 33 to 63 after."""
+def phase_points(release, stop, clocks=64, later=0):
+    """Breakpoints of a chopping phase: high in settle and one clock after it, then high for the clocks // 2 - 1
+    clocks from each ph1 rise moved later by later clocks (0 for ph1, clocks // 2 for ph2)."""
     half = EDGE / 2
     if release is None:
         return [(0.0, VDD), (stop, VDD)]
     points = [(0.0, VDD), (release + CLOCK - half, VDD), (release + CLOCK + half, 0.0)]
     high = (clocks // 2 - 1) * CLOCK
-    for rise in ph1_rises(release, stop, clocks) + (clocks // 2) * CLOCK:
+    for rise in ph1_rises(release, stop, clocks) + later * CLOCK:
         points += [(rise - half, 0.0), (rise + half, VDD), (rise + high - half, VDD), (rise + high + half, 0.0)]
     return points
 
@@ -140,7 +137,7 @@ def step_record(duration=90e-6, release=RELEASE, step_at=None, tap_before=0.0, t
     midpoint = step_at + 50e-9
 
     settle_pts, ph1_pts = logic_points(release, duration, clocks)
-    ph2_pts = ph2_points(release, duration, clocks)
+    ph2_pts = phase_points(release, duration, clocks, later=clocks // 2)
     tap_pts = [(0.0, tap_before), (step_at, tap_before), (step_at + 100e-9, tap_before + tap_step),
                (duration, tap_before + tap_step)]
     set_step = tap_step if set_step is None else set_step
